@@ -1,0 +1,125 @@
+sasir_tune from power-up, clocked switched capacitor, code 2
+.include $ROOT/spice/sasir_opamp.spice
+.include $ROOT/spice/sasir_scres.spice
+.include $ROOT/spice/sasir_tune.spice
+.include $ROOT/spice/sasir_bias.spice
+.include $ROOT/spice/sasir_rtune1.spice
+.include $ROOT/spice/sasir_rtune2.spice
+.include $ROOT/spice/sasir_rtune3.spice
+.include $ROOT/spice/sasir_ppf.spice
+
+* Filter common mode at typical, and the step of A2's output current (30% of
+* its 10 uA output stage) that the second run adds.
+.param vcm=0.35 shift=0
+
+* SUPPLY
+vdd vdd 0 pwl(0 0 1u {vdd})
+
+* BIAS
+ven en 0 pwl(0 0 1u {vdd})
+xbias vdd 0 en vbn vbp sasir_bias
+
+* FOLLOWER STAND-INS
+vcm cm 0 pwl(0 0 1u {vcm})
+rfip cm fip 1k
+rfqp cm fqp 1k
+rfin cm fin 1k
+rfqn cm fqn 1k
+
+* FILTER CORE ON THE GATE BUSES
+xppf fip fqp fin fqn oip oqp oin oqn g0 g1 g2 g3 0 sasir_ppf
+
+* CLOCK PHASES AND CODE
+vphi1 phi1 0 pulse(0 {vdd} 1.0625u 0.2n 0.2n 31.05n 125n)
+vphi2 phi2 0 pulse(0 {vdd} 1.125u 0.2n 0.2n 31.05n 125n)
+ve1 e1 0 pwl(0 0 1u {vdd})
+ve2 e2 0 pwl(0 0 1u {vdd})
+ve3 e3 0 0
+
+xtune vdd 0 fip fqp fin fqn g0 g1 g2 g3 vtune s phi1 phi2 e1 e2 e3 clkok vbn vbp sasir_tune
+
+* A2 LOAD STEP
+* The current is injected straight into the loop's internal node m.
+imove xtune.m 0 {3u*shift}
+
+.options method=gear reltol=1e-4
+.control
+set num_threads=1
+save v(xtune.a) v(xtune.m) v(xtune.h) v(xtune.b) v(xtune.tap) v(s) v(vtune) v(g0) v(g1) v(clkok) v(xtune.o1)
+save @n.xtune.xmia.nsg13_lv_pmos[ids]
+save @n.xtune.xa1.xm6.nsg13_lv_nmos[vds] @n.xtune.xa1.xm6.nsg13_lv_nmos[vdss]
+save @n.xtune.xa1.xm7.nsg13_lv_pmos[vds] @n.xtune.xa1.xm7.nsg13_lv_pmos[vdss]
+save @n.xtune.xa2.xm6.nsg13_lv_nmos[vds] @n.xtune.xa2.xm6.nsg13_lv_nmos[vdss]
+save @n.xtune.xa2.xm7.nsg13_lv_pmos[vds] @n.xtune.xa2.xm7.nsg13_lv_pmos[vdss]
+
+* NOMINAL RUN
+tran 1n 60u 0 2n
+let csc = @c.xtune.xsc.xcsc.c1[capacitance]
+let drop = v(xtune.a) - v(xtune.m)
+let i0 = @n.xtune.xmia.nsg13_lv_pmos[ids]
+meas tran drop_v avg drop from=56u to=60u
+meas tran i0_a avg i0 from=56u to=60u
+meas tran a_v avg v(xtune.a) from=56u to=60u
+meas tran m_v avg v(xtune.m) from=56u to=60u
+meas tran s_v avg v(s) from=56u to=60u
+meas tran vtune_v avg v(vtune) from=56u to=60u
+meas tran gate_max max v(g1) from=58u to=60u
+meas tran gate_min min v(g1) from=58u to=60u
+meas tran vtune_max max v(vtune) from=58u to=60u
+meas tran vtune_min min v(vtune) from=58u to=60u
+let fcr = 8e6*csc*drop_v/i0_a
+* The drop carries clock ripple, so the pole error is taken from its mean
+* over one clock period every 0.5 us and compared with the settled value.
+let settle_us = 0
+let window = 0
+while window < 118
+  let t1 = 1u + 0.5u*window
+  let t2 = t1 + 125n
+  meas tran drop_w avg drop from=$&t1 to=$&t2
+  meas tran i0_w avg i0 from=$&t1 to=$&t2
+  if abs((drop_w/i0_w)/(drop_v/i0_a) - 1) > 0.01
+    let settle_us = 1e6*t2
+  end
+  let window = window + 1
+end
+let a_m_mv = 1000*(a_v - m_v)
+let vtune_a_v = vtune_v - a_v
+let centre_mv = 1000*((a_v + m_v)/2 - s_v)
+let gate_ripple_mv = 1000*(gate_max - gate_min)
+let vtune_ripple_mv = 1000*(vtune_max - vtune_min)
+let a1_nmos_mv = 1000*(@n.xtune.xa1.xm6.nsg13_lv_nmos[vds] - @n.xtune.xa1.xm6.nsg13_lv_nmos[vdss])[length(drop)-1]
+let a1_pmos_mv = 1000*(abs(@n.xtune.xa1.xm7.nsg13_lv_pmos[vds]) - abs(@n.xtune.xa1.xm7.nsg13_lv_pmos[vdss]))[length(drop)-1]
+let a2_nmos_mv = 1000*(@n.xtune.xa2.xm6.nsg13_lv_nmos[vds] - @n.xtune.xa2.xm6.nsg13_lv_nmos[vdss])[length(drop)-1]
+let a2_pmos_mv = 1000*(abs(@n.xtune.xa2.xm7.nsg13_lv_pmos[vds]) - abs(@n.xtune.xa2.xm7.nsg13_lv_pmos[vdss]))[length(drop)-1]
+let clkok_v = v(clkok)[length(drop)-1]
+set fcr_nominal = "$&fcr"
+echo "fcr = $&fcr"
+echo "settle_us = $&settle_us"
+echo "a_m_mv = $&a_m_mv"
+echo "vtune_v = $&vtune_v"
+echo "vtune_a_v = $&vtune_a_v"
+echo "centre_mv = $&centre_mv"
+echo "vtune_ripple_mv = $&vtune_ripple_mv"
+echo "gate_ripple_mv = $&gate_ripple_mv"
+echo "a1_nmos_margin_mv = $&a1_nmos_mv"
+echo "a1_pmos_margin_mv = $&a1_pmos_mv"
+echo "a2_nmos_margin_mv = $&a2_nmos_mv"
+echo "a2_pmos_margin_mv = $&a2_pmos_mv"
+echo "clkok_v = $&clkok_v"
+
+* A2 OUTPUT CURRENT MOVED BY 30%
+alterparam shift=1
+reset
+tran 1n 60u 0 2n
+let drop = v(xtune.a) - v(xtune.m)
+let i0 = @n.xtune.xmia.nsg13_lv_pmos[ids]
+meas tran drop_v avg drop from=56u to=60u
+meas tran i0_a avg i0 from=56u to=60u
+let csc = @c.xtune.xsc.xcsc.c1[capacitance]
+let fcr_shift = 8e6*csc*drop_v/i0_a
+let fcr_change_pct = 100*(fcr_shift/$fcr_nominal - 1)
+
+echo "fcr_shift = $&fcr_shift"
+echo "fcr_change_pct = $&fcr_change_pct"
+.endc
+.end

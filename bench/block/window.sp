@@ -1,0 +1,49 @@
+sasir_window thresholds from slow vtune ramps at s = 0.35 V
+.include $ROOT/spice/sasir_window.spice
+
+* SUPPLY AND BIAS
+vdd vdd 0 {vdd}
+ibn vdd vbn 5u
+xbn vbn vbn 0 0 sg13_lv_nmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+ibp vbp 0 5u
+xbp vbp vbp vdd vdd sg13_lv_pmos w=4u l=2u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+
+* TUNE RAMP
+* vtune rises from 0 to vdd - 0.08 V over 100 us and falls back, slow enough
+* that both thresholds are read at DC with their hysteresis.
+vs s 0 0.35
+vtune vtune 0 pwl(0 0 100u {vdd-0.08} 200u 0)
+
+xdut vdd 0 vtune s vbn vbp up dn sasir_window
+cup up 0 10f
+cdn dn 0 10f
+
+.options method=gear reltol=1e-4
+.control
+set num_threads=1
+tran 20n 200u 0 20n
+meas tran vddv find v(vdd) at=1u
+let half = vddv/2
+meas tran up_rise when v(up)=half rise=1
+meas tran up_fall when v(up)=half fall=1
+meas tran dn_fall when v(dn)=half fall=1
+meas tran dn_rise when v(dn)=half rise=1
+let slope = (vddv-0.08)/100e-6
+let up_on_v = up_rise*slope
+let up_off_v = (vddv-0.08) - (up_fall-100e-6)*slope
+let dn_off_v = dn_fall*slope
+let dn_on_v = (vddv-0.08) - (dn_rise-100e-6)*slope
+let up_below_vdd_v = vddv - up_on_v
+let dn_above_s_v = dn_on_v - 0.35
+let up_hyst_mv = 1000*(up_on_v-up_off_v)
+let dn_hyst_mv = 1000*(dn_off_v-dn_on_v)
+* the two bias diodes of the bench draw 10 uA
+meas tran idd_avg avg i(vdd) from=0 to=200u
+let idd_ua = -1e6*idd_avg - 10
+echo "up_below_vdd_v = $&up_below_vdd_v"
+echo "dn_above_s_v = $&dn_above_s_v"
+echo "up_hyst_mv = $&up_hyst_mv"
+echo "dn_hyst_mv = $&dn_hyst_mv"
+echo "idd_ua = $&idd_ua"
+.endc
+.end

@@ -1,0 +1,45 @@
+Design notes
+============
+
+Each note records one design failure met while building SASIR: what was seen,
+why, what was changed and the run that showed it.
+
+Bias loop ringing
+-----------------
+
+- Symptom: the threshold-referenced bias oscillated with a period of about 2 us after start-up.
+- Cause: the loop through the V_GS reference (xm1), its follower (xm2) and the PMOS mirror had no dominant pole.
+- Fix: a 2 pF cap_cmim on node drive sets the dominant pole. A kick into drive no longer rings at any of the three corners.
+- Run: bench/block/bias.sp, transient at tt_1v20_27, then at ss_1v08_m40 and ff_1v32_125.
+
+Wide single-finger PMOS
+-----------------------
+
+- Symptom: an 80 um summing-pair PMOS drawn as one finger showed a threshold of 0.59 V instead of 0.37 V.
+- Cause: the kit's model carries a strong width dependence for very wide fingers.
+- Fix: no finger is wider than 10 um. The pairs are 80 um in 16 fingers.
+- Run: bench/block/sum.sp at tt_1v20_27.
+
+Triode widths that do not track over corners
+--------------------------------------------
+
+- Symptom: with triode widths scaled 9 : 6 : 4 as single devices, the outer poles of the core moved 1.8% apart at ss_1v08_m40 and the lowest rejection fell to 44.0 dB.
+- Cause: the kit's corners move narrow and wide devices apart. A 0.28 um device conducts 0.93 times as much as a 0.63 um one at ss and 1.13 times at ff, for the same gate voltage.
+- Fix: every triode finger is 0.17 um by 4 um. The stages differ only in finger count and series stacking (R1: 3 fingers, 2 in series; R2: 1 finger; R3: 2 fingers, 3 in series), so R1, R2 and R3 keep their ratio at every corner.
+- Run: bench/block/ppf_ac.sp at tt_1v20_27, ss_1v08_m40 and ff_1v32_125 (lowest rejection 45.9, 46.0 and 45.7 dB after the fix, schematic, ideal gate drive).
+
+One tunable resistor cell for three stages
+------------------------------------------
+
+- Symptom: the first whole-IP start-up run stopped with "device already exists" in the core.
+- Cause: the tunable resistor chose its stage with .if blocks on a subcircuit parameter. The sign-off tool rewrites the cells it is given and does not keep the bodies of .if blocks in place, so every variant was instantiated at once.
+- Fix: one cell a stage, sasir_rtune1, sasir_rtune2 and sasir_rtune3, each without conditionals.
+- Run: signoff sim signoff/sasir.toml startup --corner tt_1v20_27 --samples 0.
+
+Whole-IP transient too slow for sign-off
+----------------------------------------
+
+- Symptom: the whole IP simulated at 87 s of CPU time for each microsecond, so one irr run would take 90 minutes.
+- Cause: ngspice lowers trtol to 1 whenever XSPICE devices are present, the decks asked for reltol = 1e-4, and every rppd segment was its own device (184 of them).
+- Fix: `set xtrtol=7` restores the default truncation tolerance, the decks use reltol = 1e-3, and each resistor string is simulated as one rppd device whose length adds 0.268 um for each joint, which matches the segments in series within 0.01% at typical. The rate fell to about 15 s for each microsecond.
+- Run: 2 us and 10 us cuts of bench/startup.sp at tt_1v20_27, hand runs of the same netlist.

@@ -1,0 +1,1 @@
+"""SASIR image-reject polyphase filter: tables, budget, measurements and model."""

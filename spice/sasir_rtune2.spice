@@ -1,0 +1,14 @@
+.subckt sasir_rtune2 a b g0 g1 g2 g3 vss
+* Every triode finger is 0.17u by 4u, because the kit's corners move narrow and wide devices apart
+* and only identical fingers keep R1, R2 and R3 in one ratio. Stages differ in fingers and stacking.
+* TRIODE UNITS, 1 FINGER A UNIT
+xm00 a g0 b vss sg13_lv_nmos w=0.17u l=4u ng=1 as=0.0578p ad=0.0578p ps=1.02u pd=1.02u  ; 1 unit, 0.17u fingers as in every stage
+xm10 a g1 b vss sg13_lv_nmos w=0.17u l=4u ng=1 as=0.0578p ad=0.0578p ps=1.02u pd=1.02u  ; 1 unit, 0.17u fingers as in every stage
+xm20 a g2 b vss sg13_lv_nmos w=0.34u l=4u ng=2 as=0.1156p ad=0.0646p ps=2.04u pd=1.1u  ; 2 units, 0.17u fingers as in every stage
+xm30 a g3 b vss sg13_lv_nmos w=0.68u l=4u ng=4 as=0.1802p ad=0.1292p ps=3.14u pd=2.2u  ; 4 units, 0.17u fingers as in every stage
+* RPPD STRING
+* The 12 segments of 3.0 kohm (2u by 22.94u) simulate as one device whose length
+* adds 0.268u for each joint's contacts. It matches the string within 0.01% and
+* loads ngspice far less. LVS merges the drawn segments in series.
+xr a b vss rppd w=2u l=278.23u  ; 12 segments, 36 kohm, 1.5 times the tuned target
+.ends sasir_rtune2

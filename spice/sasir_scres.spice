@@ -1,0 +1,42 @@
+.subckt sasir_scres vdd vss b m h phi1 phi2 clkok vbn vbp
+* PHASE DRIVERS
+xmn1a p1b phi1 vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; drives two dummies
+xmp1a p1b phi1 vdd vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u ; balanced edges
+xmn1b p1 p1b vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; drives S1, S3 and the detector
+xmp1b p1 p1b vdd vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u ; balanced edges
+xmn2a p2b phi2 vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; drives one dummy
+xmp2a p2b phi2 vdd vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u ; balanced edges
+xmn2b p2 p2b vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; drives S2
+xmp2b p2 p2b vdd vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u ; balanced edges
+
+* SWITCHED CAPACITOR
+xcsc top m cap_cmim w=48.06u l=48.06u ; 3.472 pF, 1/(8 MHz x 36 kohm)
+xms1 top p1 b vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u ; settles C_sc in 10 time constants at ss
+xmd1t top p1b top vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; half-size dummy
+xmd1b b p1b b vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; half-size dummy
+xms2 top p2 m vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u ; settles C_sc in 10 time constants at ss
+xmd2t top p2b top vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; half-size dummy
+xmd2m m p2b m vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; half-size dummy, keeps the gate charge off M
+
+* SMOOTHING
+xcb1 b m cap_cmim w=76u l=76u ; quarter of C_B, 10 C_sc in all
+xcb2 b m cap_cmim w=76u l=76u ; quarter of C_B, 10 C_sc in all
+xcb3 b m cap_cmim w=76u l=76u ; quarter of C_B, 10 C_sc in all
+xcb4 b m cap_cmim w=76u l=76u ; quarter of C_B, 10 C_sc in all
+
+* HOLD
+xch h m cap_cmim w=31.6u l=31.6u ; 1.5 pF, small for a short tracking lag
+xms3 h p1 b vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u ; H tracks the ramp of B within 1 ns
+xmd3 h p1b h vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; half-size dummy
+
+* CLOCK DETECTOR
+xmchg t vbp vdd vdd sg13_lv_pmos w=0.5u l=2u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; about 0.75 uA
+xct t vss cap_cmim w=28.3u l=28.3u ; 1.2 pF, crosses the inverter in about 1 us
+xmdis t p1 vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; empties C_t within one phi1 pulse
+xmn3a k1 t vss vss sg13_lv_nmos w=0.5u l=1u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; long, limits crowbar current on the slow ramp
+xmp3a k1 t vdd vdd sg13_lv_pmos w=0.5u l=1u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; long, limits crowbar current on the slow ramp
+xmn3b k2 k1 vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; minimum
+xmp3b k2 k1 vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; balanced edges
+xmn3c clkok k2 vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; drives the logic input
+xmp3c clkok k2 vdd vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u ; balanced edges
+.ends
