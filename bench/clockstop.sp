@@ -13,7 +13,7 @@ SASIR clock stop for 20 us at 60 us and its return, whole IP on transistors
 .include $ROOT/bench/fixture/whole_ip.spice
 xsource in_ip in_qp in_in in_qn sasir_quiet vcm=0.75
 
-.options method=gear reltol=1e-3
+.options method=trap reltol=1e-3
 .control
 save v(xdut.xtune.a) v(xdut.xtune.m) v(xdut.s) v(xdut.vtune) v(xdut.e1) v(xdut.e2) v(xdut.e3)
 + v(ready) v(vdd_ip) v(vss) i(vmeter) v(xdut.xbias.ref)

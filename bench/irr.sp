@@ -15,7 +15,7 @@ SASIR image rejection from power-up, whole IP on transistors
 * Tones of 10 mV on every pin, wanted sequence until 56 us, image after
 xsource in_ip in_qp in_in in_qn sasir_quadrature vcm=0.75 amp=10m swap=56u
 
-.options method=gear reltol=1e-3
+.options method=trap reltol=1e-3
 .control
 save v(out_p) v(out_n) v(in_ip) v(in_in)
 set xtrtol=7

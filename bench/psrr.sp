@@ -13,7 +13,7 @@ SASIR supply rejection, 20 mV at 2.2 MHz on the supply pins, aggressor running
 .include $ROOT/bench/fixture/whole_ip.spice
 xsource in_ip in_qp in_in in_qn sasir_quiet vcm=0.75
 
-.options method=gear reltol=1e-3
+.options method=trap reltol=1e-3
 .control
 save v(out_p) v(out_n) v(vdd) v(vss)
 set xtrtol=7

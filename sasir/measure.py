@@ -74,6 +74,18 @@ def settle_time(time, value, tolerance, final_window, start=0.0):
     return float(time[np.nonzero(outside)[0][-1]])
 
 
+def period_average(time, value, period, samples=125):
+    """Mean of value over the period ending at each point of a uniform grid (removes clock ripple)."""
+    step = period / samples
+    grid = np.arange(time[0], time[-1], step)
+    if grid.size <= samples:
+        raise ValueError("the waveform is shorter than one period")
+    sampled = np.interp(grid, time, value)
+    running = np.concatenate(([0.0], np.cumsum(sampled)))
+    mean = (running[samples:] - running[:-samples]) / samples
+    return grid[samples - 1:], mean
+
+
 def tian_loop_gain(v1, i1, v2, i2):
     """Loop gain from the two runs of a Tian probe.
 

@@ -8,6 +8,7 @@ import numpy as np
 from sasir import measure
 
 FINAL_S = (90e-6, 100e-6)
+CLOCK_S = 125e-9
 
 
 def folder():
@@ -44,7 +45,7 @@ def startup(columns, final=FINAL_S):
     vdd = settled("vdd_pin")
     code = sum(int(settled(name) > vdd / 2) for name in ("e1", "e2", "e3"))
     return {
-        "settle_us": 1e6 * measure.settle_time(time, drop, 0.01, final),
+        "settle_us": 1e6 * measure.settle_time(*measure.period_average(time, drop, CLOCK_S), 0.01, final),
         "bias_start_us": 1e6 * measure.settle_time(time, columns["vref"], 0.05, final),
         "idd_ma": 1e3 * settled("idd"),
         "ready_us": 1e6 * first_high(time, columns["ready"], vdd / 2),
@@ -64,7 +65,8 @@ def clockstop(columns, stop=60e-6, restart=80e-6, final=(130e-6, 140e-6)):
     during = (time > stop + 5e-6) & (time < restart)
     return {
         "ready_fell": int(np.min(columns["ready"][during]) < vdd / 2),
-        "resettle_us": 1e6 * (measure.settle_time(time, drop, 0.01, final, start=restart) - restart),
+        "resettle_us": 1e6 * (measure.settle_time(*measure.period_average(time, drop, CLOCK_S), 0.01, final,
+                                                  start=restart) - restart),
         "ready_again_us": 1e6 * (first_high(time, columns["ready"], vdd / 2, start=restart) - restart),
     }
 

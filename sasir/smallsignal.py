@@ -27,6 +27,19 @@ def cell_text(name, folder="spice"):
     return (ROOT / folder / f"{name}.spice").read_text().replace("$ROOT", str(ROOT))
 
 
+def expand(deck_path, header, netlist):
+    """A sign-off deck made runnable by hand: models and leaf cells first, $ROOT filled in, parents inlined."""
+    lines = Path(deck_path).read_text().splitlines()
+    body = []
+    for line in lines[1:]:
+        words = line.split()
+        if words[:1] == [".include"] and words[1].startswith("$ROOT/spice/"):
+            body.append(cell_text(Path(words[1]).stem))
+        else:
+            body.append(line.replace("$ROOT", str(ROOT)))
+    return f"{lines[0]}\n.include {header}\n.include {netlist}\n" + "\n".join(body) + "\n"
+
+
 def with_probes(tune):
     """sasir_tune with a Tian probe after the output of each op-amp named in PROBES."""
     lines = tune.splitlines()
@@ -74,16 +87,19 @@ def start(env, tran_stop="30u"):
 .param ripple=0 clock_stop=1 clock_restart=1
 .include {ROOT}/bench/fixture/whole_ip.spice
 xsource in_ip in_qp in_in in_qn sasir_quiet vcm=0.75
-.options method=gear reltol=1e-3
+.options method=trap reltol=1e-3
 .control
 save v(xdut.vtune) v(xdut.e1) v(xdut.e2) v(xdut.e3) v(vss) v(vdd_ip)
 set xtrtol=7
 tran 1n {tran_stop} 0 2n
 let half = 0.5 * (v(vdd_ip) - v(vss))
-let code = (v(xdut.e1) - v(vss) > half) + (v(xdut.e2) - v(vss) > half) + (v(xdut.e3) - v(vss) > half)
+let code = (v(xdut.e1) - v(vss) gt half) + (v(xdut.e2) - v(vss) gt half) + (v(xdut.e3) - v(vss) gt half)
 let vtune = v(xdut.vtune) - v(vss)
-echo "code_found = $&code[length(code)-1]"
-echo "vtune_found = $&vtune[length(vtune)-1]"
+let last = length(code) - 1
+let code_last = code[last]
+let vtune_last = vtune[last]
+echo "code_found = $&code_last"
+echo "vtune_found = $&vtune_last"
 .endc
 .end
 """
@@ -99,9 +115,9 @@ def small_signal_deck(env, code, analysis):
     return f"""* small-signal bench of the whole IP, averaged switched capacitor and static code {code}
 .include {env['header']}
 .include {env['netlist']}
-.include {ROOT}/bench/fixture/rails.spice
 {stand_ins}{parents}
-xrails vdd vss vdd_board sasir_rails vdd_nominal={{vdd}} ripple=0
+vsupply vdd 0 dc {{vdd}}
+vground vss 0 dc 0
 ven en 0 dc {{vdd}}
 vclk clk_ref 0 dc 0
 xdut vdd vss in_ip in_qp in_in in_qn out_p out_n clk_ref en ready sasir_top
@@ -121,6 +137,7 @@ set wr_vecnames
 op
 let vtune = v(xdut.vtune) - v(vss)
 echo "vtune_ac = $&vtune"
+print v(xdut.vbn) v(xdut.vbp) v(xdut.s) v(xdut.xtune.a) v(xdut.xtune.m) v(xdut.xtune.b) v(xdut.xtune.h) v(xdut.xtune.o1)
 {analysis}
 .endc
 .end
@@ -133,20 +150,23 @@ def tian_runs(tag):
     for run, (vmag, imag) in enumerate(((1, 0), (0, 1)), start=1):
         lines += [f"alter v.xdut.xtune.vprobe_{tag} acmag={vmag}", f"alter i.xdut.xtune.iprobe_{tag} acmag={imag}",
                   "ac dec 40 100 100meg",
-                  f"let v{run}r = real(v(xdut.xtune.tian_{tag}))", f"let v{run}i = imag(v(xdut.xtune.tian_{tag}))",
-                  f"let i{run}r = real(i(v.xdut.xtune.vprobe_{tag}))", f"let i{run}i = imag(i(v.xdut.xtune.vprobe_{tag}))"]
-    lines += [f"alter v.xdut.xtune.vprobe_{tag} acmag=0", f"alter i.xdut.xtune.iprobe_{tag} acmag=0",
-              f"wrdata tian_{tag}.dat v1r v1i i1r i1i v2r v2i i2r i2i"]
+                  f"let vr = real(v(xdut.xtune.tian_{tag}))", f"let vi = imag(v(xdut.xtune.tian_{tag}))",
+                  f"let ir = real(i(v.xdut.xtune.vprobe_{tag}))", f"let ii = imag(i(v.xdut.xtune.vprobe_{tag}))",
+                  f"wrdata tian_{tag}_{run}.dat vr vi ir ii"]
+    lines += [f"alter v.xdut.xtune.vprobe_{tag} acmag=0", f"alter i.xdut.xtune.iprobe_{tag} acmag=0"]
     return "\n".join(lines)
 
 
 def loop_figures(folder):
     figures = {}
     for tag in PROBES:
-        columns = measure.read_wrdata(Path(folder, f"tian_{tag}.dat"))
-        parts = {name: columns[f"{name}r"] + 1j * columns[f"{name}i"] for name in ("v1", "i1", "v2", "i2")}
-        gain = measure.tian_loop_gain(parts["v1"], parts["i1"], parts["v2"], parts["i2"])
-        ugf, margin = measure.crossover(columns["frequency"], gain)
+        runs = [measure.read_wrdata(Path(folder, f"tian_{tag}_{run}.dat")) for run in (1, 2)]
+        if not np.array_equal(runs[0]["frequency"], runs[1]["frequency"]):
+            raise ValueError(f"the two Tian runs at {tag} have different sweeps")
+        v1, v2 = (run["vr"] + 1j * run["vi"] for run in runs)
+        i1, i2 = (run["ir"] + 1j * run["ii"] for run in runs)
+        gain = measure.tian_loop_gain(v1, i1, v2, i2)
+        ugf, margin = measure.crossover(runs[0]["frequency"], gain)
         figures[f"ugf_{tag}_khz"] = ugf / 1e3
         figures[f"pm_{tag}_deg"] = margin
     figures["pm_deg"] = measure.worst([figures["pm_a1_deg"], figures["pm_a2_deg"]])

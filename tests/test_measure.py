@@ -150,3 +150,24 @@ def test_read_wrdata_refuses_garbled_files(tmp_path):
         measure.read_wrdata(text)
     with pytest.raises(OSError):
         measure.read_wrdata(tmp_path / "missing.txt")
+
+
+def test_period_average_removes_clock_ripple():
+    time = np.linspace(0, 10e-6, 100001)
+    value = 0.08 + 3e-3 * np.sin(2 * np.pi * 8e6 * time)
+    grid, mean = measure.period_average(time, value, 125e-9)
+    assert np.max(np.abs(mean - 0.08)) < 1e-6
+    assert grid[0] == pytest.approx(125e-9, rel=0.01)
+
+
+def test_period_average_keeps_a_step():
+    time = np.linspace(0, 2e-6, 20001)
+    value = np.where(time > 1e-6, 2.0, 1.0)
+    grid, mean = measure.period_average(time, value, 125e-9)
+    assert mean[grid < 0.9e-6].max() == pytest.approx(1.0)
+    assert mean[grid > 1.2e-6].min() == pytest.approx(2.0)
+
+
+def test_period_average_refuses_a_short_waveform():
+    with pytest.raises(ValueError):
+        measure.period_average(np.linspace(0, 100e-9, 11), np.ones(11), 125e-9)

@@ -44,8 +44,9 @@ meas ac gain_db find loop_db at=10
 meas ac ugf_hz when loop_db=0
 meas ac phase_deg find loop_ph when loop_db=0
 let pm_deg = 180 + phase_deg
+let ugf_khz = ugf_hz/1000
 echo "gain_db = $&gain_db"
-echo "ugf_khz = $&ugf_hz" 
+echo "ugf_khz = $&ugf_khz"
 echo "pm_deg = $&pm_deg"
 .endc
 .end

@@ -2,9 +2,8 @@ sasir_tune replica at its operating drop against a zero-bias copy of R3
 .include $ROOT/spice/sasir_opamp.spice
 .include $ROOT/spice/sasir_tune.spice
 .include $ROOT/spice/sasir_rtune3.spice
+.include $ROOT/spice/sasir_follower.spice
 .include $ROOT/bench/fixture/sasir_scres_avg.spice
-
-.param vcm=0.35
 
 * SUPPLY AND BIAS
 vdd vdd 0 {vdd}
@@ -13,12 +12,13 @@ xbn vbn vbn 0 0 sg13_lv_nmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 ibp vbp 0 5u
 xbp vbp vbp vdd vdd sg13_lv_pmos w=4u l=2u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 
-* FOLLOWER STAND-INS
-vcm cm 0 {vcm}
-rfip cm fip 1k
-rfqp cm fqp 1k
-rfin cm fin 1k
-rfqn cm fqn 1k
+* INPUT FOLLOWERS
+* The real followers set the filter common mode s at each corner.
+vin inp 0 0.75
+xfip vdd 0 inp fip vbn sasir_follower
+xfqp vdd 0 inp fqp vbn sasir_follower
+xfin vdd 0 inp fin vbn sasir_follower
+xfqn vdd 0 inp fqn vbn sasir_follower
 
 * CODE 2, CLOCK STOPPED
 vphi1 phi1 0 0

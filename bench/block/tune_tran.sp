@@ -3,14 +3,15 @@ sasir_tune from power-up, clocked switched capacitor, code 2
 .include $ROOT/spice/sasir_scres.spice
 .include $ROOT/spice/sasir_tune.spice
 .include $ROOT/spice/sasir_bias.spice
+.include $ROOT/spice/sasir_follower.spice
 .include $ROOT/spice/sasir_rtune1.spice
 .include $ROOT/spice/sasir_rtune2.spice
 .include $ROOT/spice/sasir_rtune3.spice
 .include $ROOT/spice/sasir_ppf.spice
 
-* Filter common mode at typical, and the step of A2's output current (30% of
-* its 10 uA output stage) that the second run adds.
-.param vcm=0.35 shift=0
+* The step of A2's output current (30% of its 10 uA output stage) that the
+* second run adds.
+.param shift=0
 
 * SUPPLY
 vdd vdd 0 pwl(0 0 1u {vdd})
@@ -19,12 +20,14 @@ vdd vdd 0 pwl(0 0 1u {vdd})
 ven en 0 pwl(0 0 1u {vdd})
 xbias vdd 0 en vbn vbp sasir_bias
 
-* FOLLOWER STAND-INS
-vcm cm 0 pwl(0 0 1u {vcm})
-rfip cm fip 1k
-rfqp cm fqp 1k
-rfin cm fin 1k
-rfqn cm fqn 1k
+* INPUT FOLLOWERS
+* The real followers set the filter common mode s at each corner.
+vin cm 0 pwl(0 0 1u 0.75)
+rsip cm inp 2k
+xfip vdd 0 inp fip vbn sasir_follower
+xfqp vdd 0 inp fqp vbn sasir_follower
+xfin vdd 0 inp fin vbn sasir_follower
+xfqn vdd 0 inp fqn vbn sasir_follower
 
 * FILTER CORE ON THE GATE BUSES
 xppf fip fqp fin fqn oip oqp oin oqn g0 g1 g2 g3 0 sasir_ppf
@@ -38,14 +41,20 @@ ve3 e3 0 0
 
 xtune vdd 0 fip fqp fin fqn g0 g1 g2 g3 vtune s phi1 phi2 e1 e2 e3 clkok vbn vbp sasir_tune
 
+* GATE RIPPLE PROBE
+* Edge spikes shorter than a nanosecond are averaged over 10 ns, because the
+* filter's poles cannot follow them.
+rprobe g1 g1avg 10k
+cprobe g1avg 0 1p
+
 * A2 LOAD STEP
 * The current is injected straight into the loop's internal node m.
 imove xtune.m 0 {3u*shift}
 
-.options method=gear reltol=1e-4
+.options method=trap reltol=1e-3
 .control
 set num_threads=1
-save v(xtune.a) v(xtune.m) v(xtune.h) v(xtune.b) v(xtune.tap) v(s) v(vtune) v(g0) v(g1) v(clkok) v(xtune.o1)
+save v(xtune.a) v(xtune.m) v(xtune.h) v(xtune.b) v(xtune.tap) v(s) v(vtune) v(g0) v(g1) v(g1avg) v(clkok) v(xtune.o1)
 save @n.xtune.xmia.nsg13_lv_pmos[ids]
 save @n.xtune.xa1.xm6.nsg13_lv_nmos[vds] @n.xtune.xa1.xm6.nsg13_lv_nmos[vdss]
 save @n.xtune.xa1.xm7.nsg13_lv_pmos[vds] @n.xtune.xa1.xm7.nsg13_lv_pmos[vdss]
@@ -53,26 +62,26 @@ save @n.xtune.xa2.xm6.nsg13_lv_nmos[vds] @n.xtune.xa2.xm6.nsg13_lv_nmos[vdss]
 save @n.xtune.xa2.xm7.nsg13_lv_pmos[vds] @n.xtune.xa2.xm7.nsg13_lv_pmos[vdss]
 
 * NOMINAL RUN
-tran 1n 60u 0 2n
+tran 1n 40u 0 2n
 let csc = @c.xtune.xsc.xcsc.c1[capacitance]
 let drop = v(xtune.a) - v(xtune.m)
 let i0 = @n.xtune.xmia.nsg13_lv_pmos[ids]
-meas tran drop_v avg drop from=56u to=60u
-meas tran i0_a avg i0 from=56u to=60u
-meas tran a_v avg v(xtune.a) from=56u to=60u
-meas tran m_v avg v(xtune.m) from=56u to=60u
-meas tran s_v avg v(s) from=56u to=60u
-meas tran vtune_v avg v(vtune) from=56u to=60u
-meas tran gate_max max v(g1) from=58u to=60u
-meas tran gate_min min v(g1) from=58u to=60u
-meas tran vtune_max max v(vtune) from=58u to=60u
-meas tran vtune_min min v(vtune) from=58u to=60u
+meas tran drop_v avg drop from=36u to=40u
+meas tran i0_a avg i0 from=36u to=40u
+meas tran a_v avg v(xtune.a) from=36u to=40u
+meas tran m_v avg v(xtune.m) from=36u to=40u
+meas tran s_v avg v(s) from=36u to=40u
+meas tran vtune_v avg v(vtune) from=36u to=40u
+meas tran gate_max max v(g1avg) from=38u to=40u
+meas tran gate_min min v(g1avg) from=38u to=40u
+meas tran vtune_max max v(vtune) from=38u to=40u
+meas tran vtune_min min v(vtune) from=38u to=40u
 let fcr = 8e6*csc*drop_v/i0_a
 * The drop carries clock ripple, so the pole error is taken from its mean
 * over one clock period every 0.5 us and compared with the settled value.
 let settle_us = 0
 let window = 0
-while window < 118
+while window < 78
   let t1 = 1u + 0.5u*window
   let t2 = t1 + 125n
   meas tran drop_w avg drop from=$&t1 to=$&t2
@@ -110,11 +119,12 @@ echo "clkok_v = $&clkok_v"
 * A2 OUTPUT CURRENT MOVED BY 30%
 alterparam shift=1
 reset
-tran 1n 60u 0 2n
+save v(xtune.a) v(xtune.m) @n.xtune.xmia.nsg13_lv_pmos[ids]
+tran 1n 40u 0 2n
 let drop = v(xtune.a) - v(xtune.m)
 let i0 = @n.xtune.xmia.nsg13_lv_pmos[ids]
-meas tran drop_v avg drop from=56u to=60u
-meas tran i0_a avg i0 from=56u to=60u
+meas tran drop_v avg drop from=36u to=40u
+meas tran i0_a avg i0 from=36u to=40u
 let csc = @c.xtune.xsc.xcsc.c1[capacitance]
 let fcr_shift = 8e6*csc*drop_v/i0_a
 let fcr_change_pct = 100*(fcr_shift/$fcr_nominal - 1)
