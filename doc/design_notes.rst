@@ -43,3 +43,27 @@ Whole-IP transient too slow for sign-off
 - Cause: ngspice lowers trtol to 1 whenever XSPICE devices are present, the decks asked for reltol = 1e-4, and every rppd segment was its own device (184 of them).
 - Fix: `set xtrtol=7` restores the default truncation tolerance, the decks use reltol = 1e-3, and each resistor string is simulated as one rppd device whose length adds 0.268 um for each joint, which matches the segments in series within 0.01% at typical. The rate fell to about 15 s for each microsecond.
 - Run: 2 us and 10 us cuts of bench/startup.sp at tt_1v20_27, hand runs of the same netlist.
+
+Passband gain above 0 dB
+------------------------
+
+- Symptom: the first irr run at tt_1v20_27 gave a wanted-sideband gain of +1.5 to +2.4 dB, above the specification's 0 dB ceiling, with 46.0 dB of rejection.
+- Cause: each summing pair was set to 0 dB, and summing I with Q adds 3 dB, more than the followers and the core lose.
+- Fix: the degeneration of each pair rose from 4.9 to 9.1 kohm, about 4 dB less gain a pair.
+- Run: signoff sim signoff/sasir.toml irr --corner tt_1v20_27 --samples 0.
+
+Reference amplifier margin
+--------------------------
+
+- Symptom: with a Tian probe at A2's output, the loop bench found 51.6 degrees of phase margin at tt_1v20_27 (code 2), against 71 degrees at A1's output.
+- Cause: A2 runs in near-unity feedback through the replica, so it crosses near 450 kHz, close to the op-amp's output pole, and the 8 kohm nulling resistor put its zero too far out to help.
+- Fix: a 30 kohm nulling resistor moves the zero into the left half plane near 0.6 MHz. A2's margin became 81 degrees at tt, and the lowest margin of either amplifier over the three corners and codes 2 and 3 is 68 degrees.
+- Run: the small-signal part of the loop bench at tt_1v20_27, ss_1v08_m40 and ff_1v32_125, with codes 2 and 3.
+
+Control lines that ngspice reads as redirection
+-----------------------------------------------
+
+- Symptom: the loop and noise benches stopped with "ambiguous output redirect" after their start-up transient.
+- Cause: a ``>`` inside a ``let`` of the .control section is taken as an output redirection.
+- Fix: comparisons use ``gt``, and the last point of a vector is taken through an index variable.
+- Run: signoff sim signoff/sasir.toml loop --corner tt_1v20_27 --samples 0.

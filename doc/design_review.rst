@@ -1,0 +1,104 @@
+Design review
+=============
+
+The plan of SASIR was reviewed before design work by reviewers who had only the
+requirements and the plan. They worked failing cases through it by hand. A
+second reading of the plan added three more cases (C1 to C3 below). The table
+keeps each fault that held, its severity, what was done about it and the test
+or run that covers it. Runs named ``signoff sim ... BENCH`` are benches of
+signoff/sasir.toml, simulated on the schematic.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 28 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - 1
+     - rppd strings equal to the tuned targets leave the triode nothing to trim at ff, 125 C, bcs (31.9 dB at 1 MHz)
+     - serious
+     - rppd strings of 8, 12 and 18 segments, 1.5 times the target
+     - ``make budget`` prints the rppd-only RC against target at each passive corner and both temperature ends (lowest 1.206, bcs at -40 C); irr at ff_1v32_125
+   * - 2
+     - one gate voltage cannot span process, passives and -40 to 125 C at 1.08 V
+     - serious
+     - two-bit coarse code switching 1, 1, 2, 4 triode width units on g0 to g3
+     - benches cross_slow and cross_fast (rows coarse_code_slow_hot, coarse_code_fast_cold); the logic's own bench is not built yet
+   * - 3
+     - switched-capacitor charge dumped into M made the tuned RC depend on A2's output impedance
+     - serious
+     - fixed plates of C_sc, C_B and C_H on M
+     - bench tune (bench/block/tune_tran.sp) at three corners, second run with A2's output current moved by 30%, rows tune_rc_product and tune_a2_current
+   * - 4
+     - the mean of B lies above its end-of-phi1 value (+1.26% at C_B = 20 C_sc)
+     - serious
+     - hold capacitor C_H tracks B during phi1, A1 compares A with H
+     - tests/test_budget.py checks the charge-sharing term of ``make budget`` against a time-step model, in sign and size; bench tune
+   * - 5
+     - a constant-gm I0 moves the replica drop by a factor of three
+     - serious
+     - I0 from the threshold-referenced bias
+     - bench startup prints a_minus_m_mv and vtune_minus_a_v
+   * - 6
+     - nine segments have no centre tap, an 8 mV offset of the replica's centre
+     - serious
+     - 18 segments with the tap after the ninth
+     - bench startup, row replica_centring (within 1 mV)
+   * - 7
+     - the op-amp could not hold M at 0.12 to 0.4 V while sinking 2 I0
+     - serious
+     - one op-amp cell with input 0.15 to 0.6 V and output 0.1 V to vdd - 0.08 V
+     - bench opamp (bench/block/opamp.sp) at 0.12 V out, row opamp_low_output
+   * - 8
+     - triode curvature makes the replica at its drop read high against zero-bias filter triodes
+     - serious
+     - overdrive kept at 0.1 V or more by the coarse code, 80 mV drop, replica triode over 10 um2
+     - bench replica (bench/block/tune_replica.sp) at three corners, row replica_curvature
+   * - 9
+     - the loop budget summed to 3.2% with terms missing
+     - serious
+     - random part (root-sum-square) and systematic part (summed) with half-size dummies, 2.24% in all
+     - ``make budget`` prints both parts. The ten-seed spread of the tune bench is not run yet
+   * - 10
+     - CPU time of the benches, with stiff bond-wire resonances
+     - serious
+     - one power-up per irr run, rail Q of 1.0, TMAX in every deck, the fault aimed at the loop bench
+     - doc/timing.rst records the time of each bench and of the whole run
+   * - 11
+     - a transient-only pole error would pass a model fed by the averaged switched capacitor
+     - serious
+     - the model takes the loop's pole error from a sasir_tune transient
+     - not built yet (the model bench is pending)
+   * - 12
+     - a stopped clk_ref leaves ready high with the filter detuned
+     - minor
+     - clock-presence detector retriggered by phi1 resets the code search and ready
+     - bench clockstop, rows clock_stop_clears_ready and clock_stop_retune
+   * - 13
+     - ready rose after the settling row and the measurement windows
+     - minor
+     - ready after 768 cycles with no step
+     - bench startup prints ready_us
+   * - 14
+     - the drawn core needs locked limits of kind analog
+     - minor
+     - added to the lock when the core is drawn
+     - not built yet (core layout pending)
+   * - C1
+     - the detector resets the logic, including the phase generator that retriggers it, so after a clock stop phi1 never returns and ready stays low
+     - serious
+     - the phase generator is reset by en alone; the detector resets only the code search and ready
+     - bench clockstop stops clk_ref for 20 us at 60 us and checks the retune
+   * - C2
+     - A2's stability was never measured, and M's motion cancels at A1's probe
+     - serious
+     - a Tian probe at A2's output as well as A1's; pm_deg is the lower margin. The first run found 51.6 degrees at A2 (tt, code 2), mended with a 30 kohm nulling resistor
+     - bench loop prints pm_a1_deg, pm_a2_deg and pm_deg at every corner
+   * - C3
+     - no sign-off corner makes the coarse code move, so swapped window outputs would pass
+     - serious
+     - start-up runs at ss, 125 C, wcs, 1.08 V and at ff, -40 C, bcs, 1.32 V in every sign-off
+     - benches cross_slow and cross_fast, final codes 3 and 0 and settling within 50 us
