@@ -17,6 +17,7 @@ xsource in_ip in_qp in_in in_qn sasir_quiet vcm=0.75
 .control
 save v(xdut.xtune.a) v(xdut.xtune.m) v(xdut.s) v(xdut.vtune) v(xdut.e1) v(xdut.e2) v(xdut.e3)
 + v(ready) v(vdd_ip) v(vss) i(vmeter) v(xdut.xbias.ref)
++ @n.xdut.xtune.xa1.xm6.nsg13_lv_nmos[vds] @n.xdut.xtune.xa1.xm6.nsg13_lv_nmos[vdss] @n.xdut.xtune.xa1.xm7.nsg13_lv_pmos[vds] @n.xdut.xtune.xa1.xm7.nsg13_lv_pmos[vdss] @n.xdut.xtune.xa2.xm6.nsg13_lv_nmos[vds] @n.xdut.xtune.xa2.xm6.nsg13_lv_nmos[vdss] @n.xdut.xtune.xa2.xm7.nsg13_lv_pmos[vds] @n.xdut.xtune.xa2.xm7.nsg13_lv_pmos[vdss]
 set xtrtol=7
 tran 1n 100u 0 2n
 set wr_singlescale
@@ -32,6 +33,11 @@ let ready = v(ready) - v(vss)
 let vdd_pin = v(vdd_ip) - v(vss)
 let idd = i(vmeter)
 let vref = v(xdut.xbias.ref) - v(vss)
-wrdata startup.dat a m s vtune e1 e2 e3 ready vdd_pin idd vref
+* OUTPUT DEVICE MARGINS OF A1 AND A2
+let a1_nmos = abs(@n.xdut.xtune.xa1.xm6.nsg13_lv_nmos[vds]) - abs(@n.xdut.xtune.xa1.xm6.nsg13_lv_nmos[vdss])
+let a1_pmos = abs(@n.xdut.xtune.xa1.xm7.nsg13_lv_pmos[vds]) - abs(@n.xdut.xtune.xa1.xm7.nsg13_lv_pmos[vdss])
+let a2_nmos = abs(@n.xdut.xtune.xa2.xm6.nsg13_lv_nmos[vds]) - abs(@n.xdut.xtune.xa2.xm6.nsg13_lv_nmos[vdss])
+let a2_pmos = abs(@n.xdut.xtune.xa2.xm7.nsg13_lv_pmos[vds]) - abs(@n.xdut.xtune.xa2.xm7.nsg13_lv_pmos[vdss])
+wrdata startup.dat a m s vtune e1 e2 e3 ready vdd_pin idd vref a1_nmos a1_pmos a2_nmos a2_pmos
 .endc
 .end

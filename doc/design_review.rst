@@ -51,7 +51,7 @@ signoff/sasir.toml, simulated on the schematic.
      - the op-amp could not hold M at 0.12 to 0.4 V while sinking 2 I0
      - serious
      - one op-amp cell with input 0.15 to 0.6 V and output 0.1 V to vdd - 0.08 V
-     - bench opamp (bench/block/opamp.sp) at 0.12 V out, row opamp_low_output
+     - bench opamp (bench/block/opamp.sp) at 0.12 V out, row opamp_low_output; bench startup prints each output device's V_DS - V_DSsat in A1 and A2
    * - 8
      - triode curvature makes the replica at its drop read high against zero-bias filter triodes
      - serious

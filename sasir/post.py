@@ -55,6 +55,7 @@ def startup(columns, final=FINAL_S):
         "centre_minus_s_mv": 1e3 * (0.5 * (settled("a") + settled("m")) - settled("s")),
         "vtune_v": settled("vtune"),
         "s_v": settled("s"),
+        **{f"{name}_margin_mv": 1e3 * settled(name) for name in ("a1_nmos", "a1_pmos", "a2_nmos", "a2_pmos")},
     }
 
 

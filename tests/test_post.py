@@ -20,6 +20,10 @@ def startup_columns(tau=5e-6, vdd=1.2):
         "vdd_pin": np.full_like(time, vdd),
         "idd": np.full_like(time, 0.8e-3),
         "vref": 0.5 * (1 - np.exp(-time / 1e-6)),
+        "a1_nmos": np.full_like(time, 0.69),
+        "a1_pmos": np.full_like(time, 0.24),
+        "a2_nmos": np.full_like(time, 0.15),
+        "a2_pmos": np.full_like(time, -0.02),
     }
 
 
@@ -33,6 +37,8 @@ def test_startup_known_answers():
     assert figures["a_minus_m_mv"] == pytest.approx(80.0, rel=1e-3)
     assert figures["centre_minus_s_mv"] == pytest.approx(0.0, abs=0.01)
     assert figures["vtune_minus_a_v"] == pytest.approx(0.43, abs=1e-3)
+    assert figures["a2_nmos_margin_mv"] == pytest.approx(150.0)
+    assert figures["a2_pmos_margin_mv"] == pytest.approx(-20.0)
 
 
 def test_startup_without_ready_has_no_ready_time():
