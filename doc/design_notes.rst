@@ -67,3 +67,11 @@ Control lines that ngspice reads as redirection
 - Cause: a ``>`` inside a ``let`` of the .control section is taken as an output redirection.
 - Fix: comparisons use ``gt``, and the last point of a vector is taken through an index variable.
 - Run: signoff sim signoff/sasir.toml loop --corner tt_1v20_27 --samples 0.
+
+Logic missing in the command benches of a fresh clone
+-----------------------------------------------------
+
+- Symptom: in the first run of .ci/run on a fresh clone, the loop, noise and crossing benches found vtune at 0 V and no ready, and the loop bench reported that its gain never crosses unity.
+- Cause: ngspice lower-cases the d_cosim path, and the clone's folder name held capitals, so Icarus could not open the compiled logic. The benches' own error check did not look for "Unable to open", so the transient went on without logic.
+- Fix: the command benches link the compiled logic into each run folder under a lower-case name, and treat "Unable to open" and mismatched co-simulator port counts as errors. The plain decks were not affected, because signoff links the logic into their run folders itself.
+- Run: .ci/run on a fresh clone under /tmp with an empty HOME; the start-up transient of the loop bench rerun by hand from a clone under /tmp/UpCase.

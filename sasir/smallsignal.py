@@ -56,14 +56,26 @@ def with_probes(tune):
     return "\n".join(lines) + "\n"
 
 
+LOGIC = ROOT / "build/rtl/sasir_ctrl.vvp"
+
+
 def simulate(deck, folder, name):
+    # ngspice lower-cases the d_cosim path, so the compiled logic is linked
+    # into the run folder under a lower-case name.
+    if str(LOGIC) in deck:
+        if not LOGIC.is_file():
+            raise RuntimeError(f"{LOGIC} is missing: run make rtl")
+        link = Path(folder, "sasir_ctrl.vvp")
+        link.unlink(missing_ok=True)
+        link.symlink_to(LOGIC)
+        deck = deck.replace(str(LOGIC), "./sasir_ctrl.vvp")
     path = Path(folder, f"{name}.sp")
     path.write_text(deck)
     result = subprocess.run(["ngspice", "-b", str(path)], cwd=folder, capture_output=True, text=True)
     log = result.stdout + result.stderr
     Path(folder, f"{name}.log").write_text(log)
     bad = [line for line in log.splitlines()
-           if re.search(r"^\s*(Error|ERROR|Fatal)\b|Timestep too small|simulation\(s\) aborted|failed!", line)]
+           if re.search(r"^\s*(Error|ERROR|Fatal)\b|Timestep too small|simulation\(s\) aborted|failed!|Unable to open|mismatched XSPICE", line)]
     if result.returncode != 0 or bad:
         raise RuntimeError(f"{name}: ngspice failed: {bad[:3] or result.returncode}")
     return log
