@@ -56,4 +56,9 @@ op-amp block benches at three corners, and the planted fault's 3 loop runs.
 That is about 7.5 hours of CPU time, so about an hour on 8 cores, three
 times the 20-minute aim. The aim is listed as open in signoff/pending.
 
-WHOLE_RUN_LINE
+The first run of .ci/run on a fresh clone spent 3,324 s (55 min) in the spec
+check on 8 cores. In that run the loop, noise and crossing benches ran without
+their logic (see the design notes), so their share was a little short. The run
+was stopped during the fault check, so the time of a whole run with its fault
+is not measured yet; the loop fault adds three loop runs, about 6 min on free
+cores.
