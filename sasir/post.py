@@ -25,6 +25,11 @@ def psrr(columns, freq=2.2e6, window=(55e-6, 60e-6)):
     return {"psrr_db": float(measure.db(supply / output)), "supply_ripple_mv": float(1e3 * abs(supply))}
 
 
+def pole_settle(time, drop, final, start=0.0):
+    """Time after which the replica drop, averaged over one clock period, stays within 1% of final."""
+    return measure.settle_time(*measure.period_average(time, drop, CLOCK_S), 0.01, final, start=start)
+
+
 def first_high(time, value, level, start=0.0):
     """First time after start at which value rises through level and then stays above it."""
     high = (value > level) & (time >= start)
@@ -45,7 +50,7 @@ def startup(columns, final=FINAL_S):
     vdd = settled("vdd_pin")
     code = sum(int(settled(name) > vdd / 2) for name in ("e1", "e2", "e3"))
     return {
-        "settle_us": 1e6 * measure.settle_time(*measure.period_average(time, drop, CLOCK_S), 0.01, final),
+        "settle_us": 1e6 * pole_settle(time, drop, final),
         "bias_start_us": 1e6 * measure.settle_time(time, columns["vref"], 0.05, final),
         "idd_ma": 1e3 * settled("idd"),
         "ready_us": 1e6 * first_high(time, columns["ready"], vdd / 2),
@@ -66,8 +71,7 @@ def clockstop(columns, stop=60e-6, restart=80e-6, final=(130e-6, 140e-6)):
     during = (time > stop + 5e-6) & (time < restart)
     return {
         "ready_fell": int(np.min(columns["ready"][during]) < vdd / 2),
-        "resettle_us": 1e6 * (measure.settle_time(*measure.period_average(time, drop, CLOCK_S), 0.01, final,
-                                                  start=restart) - restart),
+        "resettle_us": 1e6 * (pole_settle(time, drop, final, start=restart) - restart),
         "ready_again_us": 1e6 * (first_high(time, columns["ready"], vdd / 2, start=restart) - restart),
     }
 
