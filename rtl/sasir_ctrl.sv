@@ -7,6 +7,8 @@ module sasir_ctrl (
     input  logic clkok,    // clock-presence flag from the analog detector
     input  logic up,       // vtune above its upper window threshold
     input  logic dn,       // vtune below its lower window threshold
+    input  logic more,     // A above H: the replica asks for more conductance
+    input  logic less,     // A below H: the replica asks for less conductance
     output logic phi1,
     output logic phi2,
     output logic e1,       // gate-bus enables, thermometer coded
@@ -58,18 +60,29 @@ module sasir_ctrl (
     end
   end
 
-  // WINDOW SAMPLING
-  logic [1:0] up_sync, dn_sync;
+  // WINDOW AND LOCK SAMPLING
+  logic [1:0] up_sync, dn_sync, more_sync, less_sync;
+  logic       step_up, step_down, locked;
 
   always_ff @(posedge clk_ref or negedge rst_search_n) begin
     if (!rst_search_n) begin
-      up_sync <= 2'b00;
-      dn_sync <= 2'b00;
+      up_sync   <= 2'b00;
+      dn_sync   <= 2'b00;
+      more_sync <= 2'b00;
+      less_sync <= 2'b00;
     end else begin
-      up_sync <= {up_sync[0], up};
-      dn_sync <= {dn_sync[0], dn};
+      up_sync   <= {up_sync[0], up};
+      dn_sync   <= {dn_sync[0], dn};
+      more_sync <= {more_sync[0], more};
+      less_sync <= {less_sync[0], less};
     end
   end
+
+  // A step is taken only where the loop agrees with the window, so a read
+  // made while vtune is still slewing never steps the code the wrong way.
+  assign locked    = !more_sync[1] && !less_sync[1];
+  assign step_up   = up_sync[1] && !dn_sync[1] && !less_sync[1];
+  assign step_down = dn_sync[1] && !up_sync[1] && !more_sync[1];
 
   // COARSE-CODE SEARCH
   logic [7:0] decide_count;
@@ -85,18 +98,19 @@ module sasir_ctrl (
     end else begin
       decide_count <= decide_count + 8'd1;
 
-      if (decide_count == 8'(DECIDE_CYCLES - 1) && up_sync[1] && !dn_sync[1] && code != 2'd3) begin
+      if (decide_count == 8'(DECIDE_CYCLES - 1) && step_up && code != 2'd3) begin
         code       <= code + 2'd1;
         held_count <= '0;
         ready      <= 1'b0;
-      end else if (decide_count == 8'(DECIDE_CYCLES - 1) && dn_sync[1] && !up_sync[1] && code != 2'd0) begin
+      end else if (decide_count == 8'(DECIDE_CYCLES - 1) && step_down && code != 2'd0) begin
         code       <= code - 2'd1;
         held_count <= '0;
         ready      <= 1'b0;
       end else if (held_count != 10'(HOLD_CYCLES - 1)) begin
         held_count <= held_count + 10'd1;
+        ready      <= 1'b0;
       end else begin
-        ready <= 1'b1;
+        ready <= locked;
       end
     end
   end

@@ -1,4 +1,4 @@
-.subckt sasir_ctrl vdd vss clk_ref en clkok up dn phi1 phi2 e1 e2 e3 ready
+.subckt sasir_ctrl vdd vss clk_ref en clkok up dn more less phi1 phi2 e1 e2 e3 ready
 * CLOCK INPUT BUFFER
 xmcn1 clkb clk_ref vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u    ; pin load about 4 fF
 xmcp1 clkb clk_ref vdd vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u    ; balanced edges
@@ -14,8 +14,8 @@ xmep2 enin enb vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2
 * LOGIC
 * The RTL runs in Icarus through d_cosim. Bridges switch at vdd/2 with the
 * 0.2 ns edges of the clock, because XSPICE defaults to 1 ns.
-abridgein [clkin enin clkok up dn] [d_clk d_en d_clkok d_up d_dn] sasir_ctrl_a2d
-actrl [d_clk d_en d_clkok d_up d_dn] [d_phi1 d_phi2 d_e1 d_e2 d_e3 d_ready] sasir_ctrl_rtl
+abridgein [clkin enin clkok up dn more less] [d_clk d_en d_clkok d_up d_dn d_more d_less] sasir_ctrl_a2d
+actrl [d_clk d_en d_clkok d_up d_dn d_more d_less] [d_phi1 d_phi2 d_e1 d_e2 d_e3 d_ready] sasir_ctrl_rtl
 abridgeout [d_phi1 d_phi2 d_e1 d_e2 d_e3 d_ready] [phi1 phi2 e1 e2 e3 readyl] sasir_ctrl_d2a
 .model sasir_ctrl_a2d adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay=10p fall_delay=10p)
 .model sasir_ctrl_rtl d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/sasir_ctrl.vvp"]

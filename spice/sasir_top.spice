@@ -15,7 +15,7 @@ xppf fip fqp fin fqn oip oqp oin oqn g0 g1 g2 g3 vss sasir_ppf
 xsum vdd vss oip oin oqp oqn out_p out_n vbp sasir_sum
 
 * TUNING LOOP
-xtune vdd vss fip fqp fin fqn g0 g1 g2 g3 vtune s phi1 phi2 e1 e2 e3 clkok vbn vbp sasir_tune
+xtune vdd vss fip fqp fin fqn g0 g1 g2 g3 vtune s phi1 phi2 e1 e2 e3 clkok more less vbn vbp sasir_tune
 xwindow vdd vss vtune s vbn vbp up dn sasir_window
-xctrl vdd vss clk_ref en clkok up dn phi1 phi2 e1 e2 e3 ready sasir_ctrl
+xctrl vdd vss clk_ref en clkok up dn more less phi1 phi2 e1 e2 e3 ready sasir_ctrl
 .ends

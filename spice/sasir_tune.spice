@@ -1,4 +1,4 @@
-.subckt sasir_tune vdd vss fip fqp fin fqn g0 g1 g2 g3 vtune s phi1 phi2 e1 e2 e3 clkok vbn vbp
+.subckt sasir_tune vdd vss fip fqp fin fqn g0 g1 g2 g3 vtune s phi1 phi2 e1 e2 e3 clkok more less vbn vbp
 * COMMON-MODE SENSE
 xrsip fip s vss rppd w=2u l=464u ; 60 kohm, light load on the follower
 xrsqp fqp s vss rppd w=2u l=464u ; 60 kohm, light load on the follower
@@ -54,6 +54,9 @@ xa1 vdd vss a h o1 vbp vbn sasir_opamp
 xrf o1 vtune vss rppd w=2u l=130u ; 16.8 kohm, pole above 0.6 MHz with the bus load
 xcf vtune vss cap_cmim w=81.6u l=81.6u ; 10 pF, dominates the bus load
 xrg vtune g0 vss rppd w=2u l=2u ; links the g0 bus to vtune
+
+* LOCK PAIR
+xlock vdd vss a h vbn vbp more less sasir_lock
 
 * GATE-BUS SWITCHES
 xmei1 e1b e1 vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; minimum

@@ -1,5 +1,6 @@
 sasir_tune replica at its operating drop against a zero-bias copy of R3
 .include $ROOT/spice/sasir_opamp.spice
+.include $ROOT/spice/sasir_lock.spice
 .include $ROOT/spice/sasir_tune.spice
 .include $ROOT/spice/sasir_rtune3.spice
 .include $ROOT/spice/sasir_follower.spice
@@ -27,7 +28,7 @@ ve1 e1 0 {vdd}
 ve2 e2 0 {vdd}
 ve3 e3 0 0
 
-xtune vdd 0 fip fqp fin fqn g0 g1 g2 g3 vtune s phi1 phi2 e1 e2 e3 clkok vbn vbp sasir_tune
+xtune vdd 0 fip fqp fin fqn g0 g1 g2 g3 vtune s phi1 phi2 e1 e2 e3 clkok more less vbn vbp sasir_tune
 
 * ZERO-BIAS COPY OF R3
 * Centred on s with 1 mV across it, on the same gate buses.

@@ -1,6 +1,7 @@
 sasir_tune from power-up, clocked switched capacitor, code 2
 .include $ROOT/spice/sasir_opamp.spice
 .include $ROOT/spice/sasir_scres.spice
+.include $ROOT/spice/sasir_lock.spice
 .include $ROOT/spice/sasir_tune.spice
 .include $ROOT/spice/sasir_bias.spice
 .include $ROOT/spice/sasir_follower.spice
@@ -39,7 +40,7 @@ ve1 e1 0 pwl(0 0 1u {vdd})
 ve2 e2 0 pwl(0 0 1u {vdd})
 ve3 e3 0 0
 
-xtune vdd 0 fip fqp fin fqn g0 g1 g2 g3 vtune s phi1 phi2 e1 e2 e3 clkok vbn vbp sasir_tune
+xtune vdd 0 fip fqp fin fqn g0 g1 g2 g3 vtune s phi1 phi2 e1 e2 e3 clkok more less vbn vbp sasir_tune
 
 * GATE RIPPLE PROBE
 * Edge spikes shorter than a nanosecond are averaged over 10 ns, because the
