@@ -42,7 +42,7 @@ Whole-IP transient too slow for sign-off
 - Symptom: the whole IP simulated at 87 s of CPU time for each microsecond, so one irr run would take 90 minutes.
 - Cause: ngspice lowers trtol to 1 whenever XSPICE devices are present, the decks asked for reltol = 1e-4, and every rppd segment was its own device (184 of them).
 - Fix: `set xtrtol=7` restores the default truncation tolerance, the decks use reltol = 1e-3, and each resistor string is simulated as one rppd device whose length adds 0.268 um for each joint, which matches the segments in series within 0.01% at typical. The rate fell to about 15 s for each microsecond.
-- Run: 2 us and 10 us cuts of bench/startup.sp at tt_1v20_27, hand runs of the same netlist.
+- Run: 2 us and 10 us cuts of bench/startup.sp at tt_1v20_27, runs of the same netlist outside signoff.
 
 Passband gain above 0 dB
 ------------------------
@@ -74,4 +74,4 @@ Logic missing in the command benches of a fresh clone
 - Symptom: in the first run of .ci/run on a fresh clone, the loop, noise and crossing benches found vtune at 0 V and no ready, and the loop bench reported that its gain never crosses unity.
 - Cause: ngspice lower-cases the d_cosim path, and the clone's folder name held capitals, so Icarus could not open the compiled logic. The benches' own error check did not look for "Unable to open", so the transient went on without logic.
 - Fix: the command benches link the compiled logic into each run folder under a lower-case name, and treat "Unable to open" and mismatched co-simulator port counts as errors. The plain decks were not affected, because signoff links the logic into their run folders itself.
-- Run: .ci/run on a fresh clone under /tmp with an empty HOME; the start-up transient of the loop bench rerun by hand from a clone under /tmp/UpCase.
+- Run: .ci/run on a fresh clone under /tmp with an empty HOME; the start-up transient of the loop bench rerun outside signoff from a clone under /tmp/UpCase.

@@ -2,8 +2,9 @@ Design review
 =============
 
 The plan of SASIR was reviewed before design work by reviewers who had only the
-requirements and the plan. They worked failing cases through it by hand. A
-second reading of the plan added three more cases (C1 to C3 below). The table
+requirements and the plan. Each failing case was worked through the plan by
+reading it and computing its figures from the plan's equations, with no
+simulation. A second reading of the plan added three more cases (C1 to C3 below). The table
 keeps each fault that held, its severity, what was done about it and the test
 or run that covers it. Runs named ``signoff sim ... BENCH`` are benches of
 signoff/sasir.toml, simulated on the schematic.
