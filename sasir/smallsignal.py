@@ -1,4 +1,4 @@
-"""Loop and noise benches: a start-up transient finds the code, then .ac and .noise run on stand-ins."""
+"""Loop and noise benches: the coarse code is found in the operating point, then .ac and .noise run on stand-ins."""
 import os
 import re
 import subprocess
@@ -10,10 +10,12 @@ import numpy as np
 from sasir import measure
 
 ROOT = Path(__file__).resolve().parent.parent
-FIXTURES = ["rails", "clock", "aggressor", "quadrature"]
-PARENTS = ["sasir_ppf", "sasir_scres", "sasir_tune", "sasir_ctrl", "sasir_top"]
 PROBES = {"a1": "xa1", "a2": "xa2"}
-OPAMP_OUTPUT = 5
+CODES = (0, 1, 2, 3)
+FIRST_CODE = 2
+STATE = ("up", "dn", "more", "less", "a", "h", "o1", "vtune")
+LOCK_MV = 3.0    # A within the lock pair's band of H
+RAIL_MV = 100.0  # A1's output this far from both rails
 
 
 def environment():
@@ -40,16 +42,30 @@ def expand(deck_path, header, netlist):
     return f"{lines[0]}\n.include {header}\n.include {netlist}\n" + "\n".join(body) + "\n"
 
 
-def with_probes(tune):
-    """sasir_tune with a Tian probe after the output of each op-amp named in PROBES."""
+def subcircuit_ports(text):
+    """Port lists of every .subckt in a netlist, parameters left out."""
+    ports = {}
+    for line in text.splitlines():
+        words = line.split(";")[0].split()
+        if words[:1] and words[0].lower() == ".subckt":
+            ports[words[1]] = [word for word in words[2:] if "=" not in word]
+    return ports
+
+
+def with_probes(tune, ports):
+    """sasir_tune with a Tian probe after the output (port out) of each amplifier named in PROBES."""
     lines = tune.splitlines()
     for tag, instance in PROBES.items():
         index = next((k for k, line in enumerate(lines) if line.split()[:1] == [instance]), None)
         if index is None:
             raise RuntimeError(f"sasir_tune has no instance {instance}")
         words = lines[index].split(";")[0].split()
-        node = words[OPAMP_OUTPUT]
-        words[OPAMP_OUTPUT] = f"tian_{tag}"
+        cell = words[-1]
+        if cell not in ports or "out" not in ports[cell] or len(ports[cell]) != len(words) - 2:
+            raise RuntimeError(f"{instance} is a {cell} whose ports do not name out, or do not match the instance")
+        position = 1 + ports[cell].index("out")
+        node = words[position]
+        words[position] = f"tian_{tag}"
         lines[index] = " ".join(words)
         lines.insert(index + 1, f"vprobe_{tag} tian_{tag} {node} dc 0 ac 0")
         lines.insert(index + 2, f"iprobe_{tag} 0 tian_{tag} dc 0 ac 0")
@@ -84,47 +100,81 @@ def simulate(deck, folder, name):
 def found(log, name):
     match = re.search(rf"^{name} = (\S+)", log, re.M)
     if not match:
-        raise RuntimeError(f"the transient printed no {name}")
+        raise RuntimeError(f"the simulation printed no {name}")
     return float(match.group(1))
 
 
-def start(env, tran_stop="30u"):
-    """Start-up transient with the real switched capacitor and logic: the code and vtune it settles to."""
-    fixtures = "".join(f".include {ROOT}/bench/fixture/{name}.spice\n" for name in FIXTURES)
-    parents = "".join(cell_text(name) for name in PARENTS)
-    deck = f"""* start-up transient for the small-signal benches
-.include {env['header']}
-.include {env['netlist']}
-{fixtures}{parents}
-.param ripple=0 clock_stop=1 clock_restart=1
-.include {ROOT}/bench/fixture/whole_ip.spice
-xsource in_ip in_qp in_in in_qn sasir_quiet vcm=0.75
-.options method=trap reltol=1e-3
-.control
-save v(xdut.vtune) v(xdut.e1) v(xdut.e2) v(xdut.e3) v(vss) v(vdd_ip)
-set xtrtol=7
-tran 1n {tran_stop} 0 2n
-let half = 0.5 * (v(vdd_ip) - v(vss))
-let code = (v(xdut.e1) - v(vss) gt half) + (v(xdut.e2) - v(vss) gt half) + (v(xdut.e3) - v(vss) gt half)
-let vtune = v(xdut.vtune) - v(vss)
-let last = length(code) - 1
-let code_last = code[last]
-let vtune_last = vtune[last]
-echo "code_found = $&code_last"
-echo "vtune_found = $&vtune_last"
-.endc
-.end
-"""
-    log = simulate(deck, env["dir"], "start")
-    return int(round(found(log, "code_found"))), found(log, "vtune_found")
+# CODE SEARCH IN THE OPERATING POINT
+
+def set_code(code):
+    """Control lines that put the static logic at one code and solve the operating point there."""
+    return "\n".join([
+        f"alterparam sasir_ctrl code={code}",
+        "reset",
+        "op",
+        "let supply = v(vdd) - v(vss)",
+        "let up = v(xdut.up) - v(vss)",
+        "let dn = v(xdut.dn) - v(vss)",
+        "let more = v(xdut.more) - v(vss)",
+        "let less = v(xdut.less) - v(vss)",
+        "let a = v(xdut.xtune.a) - v(vss)",
+        "let h = v(xdut.xtune.h) - v(vss)",
+        "let o1 = v(xdut.xtune.o1) - v(vss)",
+        "let vtune = v(xdut.vtune) - v(vss)",
+        "let e1 = v(xdut.e1) - v(vss)",
+        "let e2 = v(xdut.e2) - v(vss)",
+        "let e3 = v(xdut.e3) - v(vss)",
+    ] + [f'echo "c{code}_{name} = $&{name}"' for name in STATE + ("supply", "e1", "e2", "e3")])
 
 
-def small_signal_deck(env, code, analysis):
-    """The whole IP on the averaged switched capacitor and a static code, with probes in the loop."""
-    parents = cell_text("sasir_ppf") + with_probes(cell_text("sasir_tune")) + cell_text("sasir_top")
+def states(log):
+    """Operating point of each code from the log, with the window and lock pair read as logic levels."""
+    result = {}
+    for code in CODES:
+        values = {name: found(log, f"c{code}_{name}") for name in STATE + ("supply", "e1", "e2", "e3")}
+        half = values["supply"] / 2
+        drive = sum(values[f"e{k}"] > half for k in (1, 2, 3))
+        if drive != code or not all(values[f"e{k}"] > half for k in range(1, code + 1)):
+            raise RuntimeError(f"the static logic did not hold code {code}")
+        for name in ("up", "dn", "more", "less"):
+            values[name] = values[name] > half
+        result[code] = values
+    return result
+
+
+def search(states, first=FIRST_CODE):
+    """The code at which the logic's search stops: up needs up and not less, down needs dn and not more."""
+    code = first
+    seen = {code}
+    while True:
+        state = states[code]
+        step_up = state["up"] and not state["dn"] and not state["less"]
+        step_down = state["dn"] and not state["up"] and not state["more"]
+        if step_up and code < max(CODES):
+            code += 1
+        elif step_down and code > min(CODES):
+            code -= 1
+        else:
+            return code
+        if code in seen:
+            raise RuntimeError(f"the code search returns to code {code}")
+        seen.add(code)
+
+
+def regulates(state):
+    """The loop holds A on H with A1's output off both rails."""
+    off_rails = RAIL_MV * 1e-3 < state["o1"] < state["supply"] - RAIL_MV * 1e-3
+    return off_rails and abs(state["a"] - state["h"]) < LOCK_MV * 1e-3
+
+
+# SMALL-SIGNAL DECK
+
+def small_signal_deck(env, analysis):
+    """The whole IP on the averaged switched capacitor and the static logic, with probes in the loop."""
+    tune = with_probes(cell_text("sasir_tune"), subcircuit_ports(Path(env["netlist"]).read_text()))
+    parents = cell_text("sasir_ppf") + tune + cell_text("sasir_top")
     stand_ins = cell_text("sasir_scres_avg", "bench/fixture") + cell_text("sasir_ctrl_static", "bench/fixture")
-    stand_ins = stand_ins.replace("code=2", f"code={code}")
-    return f"""* small-signal bench of the whole IP, averaged switched capacitor and static code {code}
+    return f"""* small-signal bench of the whole IP, averaged switched capacitor and static logic
 .include {env['header']}
 .include {env['netlist']}
 {stand_ins}{parents}
@@ -146,17 +196,15 @@ rqn srcqn in_qn 2k noisy=0
 .control
 set wr_singlescale
 set wr_vecnames
-op
-let vtune = v(xdut.vtune) - v(vss)
-echo "vtune_ac = $&vtune"
-print v(xdut.vbn) v(xdut.vbp) v(xdut.s) v(xdut.xtune.a) v(xdut.xtune.m) v(xdut.xtune.b) v(xdut.xtune.h) v(xdut.xtune.o1)
 {analysis}
 .endc
 .end
 """
 
 
-def tian_runs(tag):
+# LOOP BENCH
+
+def tian_runs(tag, code):
     other = "a2" if tag == "a1" else "a1"
     lines = [f"alter v.xdut.xtune.vprobe_{other} acmag=0", f"alter i.xdut.xtune.iprobe_{other} acmag=0"]
     for run, (vmag, imag) in enumerate(((1, 0), (0, 1)), start=1):
@@ -164,36 +212,83 @@ def tian_runs(tag):
                   "ac dec 40 100 100meg",
                   f"let vr = real(v(xdut.xtune.tian_{tag}))", f"let vi = imag(v(xdut.xtune.tian_{tag}))",
                   f"let ir = real(i(v.xdut.xtune.vprobe_{tag}))", f"let ii = imag(i(v.xdut.xtune.vprobe_{tag}))",
-                  f"wrdata tian_{tag}_{run}.dat vr vi ir ii"]
+                  "let gr = real(v(xdut.vtune))", "let gi = imag(v(xdut.vtune))",
+                  f"wrdata tian_{tag}_c{code}_{run}.dat vr vi ir ii gr gi"]
     lines += [f"alter v.xdut.xtune.vprobe_{tag} acmag=0", f"alter i.xdut.xtune.iprobe_{tag} acmag=0"]
     return "\n".join(lines)
 
 
-def loop_figures(folder):
-    figures = {}
-    for tag in PROBES:
-        runs = [measure.read_wrdata(Path(folder, f"tian_{tag}_{run}.dat")) for run in (1, 2)]
-        if not np.array_equal(runs[0]["frequency"], runs[1]["frequency"]):
-            raise ValueError(f"the two Tian runs at {tag} have different sweeps")
-        v1, v2 = (run["vr"] + 1j * run["vi"] for run in runs)
-        i1, i2 = (run["ir"] + 1j * run["ii"] for run in runs)
-        gain = measure.tian_loop_gain(v1, i1, v2, i2)
-        ugf, margin = measure.crossover(runs[0]["frequency"], gain)
-        figures[f"ugf_{tag}_khz"] = ugf / 1e3
-        figures[f"pm_{tag}_deg"] = margin
-    figures["pm_deg"] = measure.worst([figures["pm_a1_deg"], figures["pm_a2_deg"]])
-    figures["ugf_khz"] = figures["ugf_a1_khz"]
+def probe_figures(folder, tag, code):
+    runs = [measure.read_wrdata(Path(folder, f"tian_{tag}_c{code}_{run}.dat")) for run in (1, 2)]
+    if not np.array_equal(runs[0]["frequency"], runs[1]["frequency"]):
+        raise ValueError(f"the two Tian runs at {tag}, code {code}, have different sweeps")
+    v1, v2 = (run["vr"] + 1j * run["vi"] for run in runs)
+    i1, i2 = (run["ir"] + 1j * run["ii"] for run in runs)
+    return measure.crossover(runs[0]["frequency"], measure.tian_loop_gain(v1, i1, v2, i2))
+
+
+def corner_frequency(freq, transfer):
+    """First frequency at which |transfer| falls 3 dB below its value at the start of the sweep."""
+    magnitude = np.abs(transfer) / np.abs(transfer[0])
+    below = np.nonzero((magnitude[:-1] >= 2 ** -0.5) & (magnitude[1:] < 2 ** -0.5))[0]
+    if below.size == 0:
+        raise ValueError("the transfer never falls 3 dB")
+    k = below[0]
+    share = (np.log(magnitude[k]) + 0.5 * np.log(2)) / (np.log(magnitude[k]) - np.log(magnitude[k + 1]))
+    return float(np.exp(np.log(freq[k]) + share * (np.log(freq[k + 1]) - np.log(freq[k]))))
+
+
+def gate_pole(folder, code):
+    """Pole of the RC gate filter, vtune over A1's output, from the current-driven Tian run."""
+    run = measure.read_wrdata(Path(folder, f"tian_a1_c{code}_2.dat"))
+    return corner_frequency(run["frequency"], (run["gr"] + 1j * run["gi"]) / (run["vr"] + 1j * run["vi"]))
+
+
+def loop_figures(folder, states):
+    """Margins and crossovers at every code, and the worst of them over the codes at which the loop regulates."""
+    code_found = search(states)
+    figures = {"code": code_found}
+    margins, crossovers, poles = [], {}, []
+    for code in CODES:
+        holds = regulates(states[code])
+        figures[f"regulates_c{code}"] = int(holds)
+        figures[f"vtune_c{code}_v"] = states[code]["vtune"]
+        figures[f"a_h_c{code}_mv"] = 1e3 * (states[code]["a"] - states[code]["h"])
+        for tag in PROBES:
+            try:
+                ugf, margin = probe_figures(folder, tag, code)
+            except ValueError:
+                # A loop pinned at a rail may never cross unity, and is left
+                # out; one that regulates must cross.
+                if holds:
+                    raise
+                continue
+            figures[f"ugf_{tag}_c{code}_khz"] = ugf / 1e3
+            figures[f"pm_{tag}_c{code}_deg"] = margin
+            if holds:
+                margins.append(margin)
+                if tag == "a1":
+                    crossovers[code] = ugf / 1e3
+        if holds:
+            poles.append(gate_pole(folder, code) / 1e3)
+            figures[f"gate_pole_c{code}_khz"] = poles[-1]
+    if code_found not in crossovers:
+        raise RuntimeError(f"the loop does not regulate at the code found, {code_found}")
+    figures["pm_deg"] = measure.worst(margins)
+    figures["ugf_khz"] = crossovers[code_found]
+    figures["ugf_min_khz"] = measure.worst(crossovers.values())
+    figures["ugf_max_khz"] = measure.worst(crossovers.values(), lowest=False)
+    figures["gate_pole_ratio"] = measure.worst(poles) / figures["ugf_max_khz"]
     return figures
 
 
 def loop(env):
-    code, vtune = start(env)
-    analysis = "\n".join(tian_runs(tag) for tag in PROBES)
-    log = simulate(small_signal_deck(env, code, analysis), env["dir"], "loop_ac")
-    figures = {"code": code, "vtune_tran_v": vtune, "vtune_ac_v": found(log, "vtune_ac")}
-    figures.update(loop_figures(env["dir"]))
-    return figures
+    analysis = "\n".join(set_code(code) + "\n" + "\n".join(tian_runs(tag, code) for tag in PROBES) for code in CODES)
+    log = simulate(small_signal_deck(env, analysis), env["dir"], "loop")
+    return loop_figures(env["dir"], states(log))
 
+
+# NOISE BENCH
 
 NOISE = """ac lin 201 0.5meg 3.5meg
 let gain = (v(out_p) - v(out_n)) / 2
@@ -216,11 +311,16 @@ def noise_figures(folder):
 
 
 def noise(env):
-    code, vtune = start(env)
-    log = simulate(small_signal_deck(env, code, NOISE), env["dir"], "noise")
-    figures = {"code": code, "vtune_tran_v": vtune, "vtune_ac_v": found(log, "vtune_ac")}
+    log = simulate(small_signal_deck(env, "\n".join(set_code(code) for code in CODES)), env["dir"], "search")
+    code = search(states(log))
+    log = simulate(small_signal_deck(env, set_code(code) + "\n" + NOISE), env["dir"], "noise")
+    figures = {"code": code, "vtune_v": states_at(log, code)["vtune"]}
     figures.update(noise_figures(env["dir"]))
     return figures
+
+
+def states_at(log, code):
+    return {name: found(log, f"c{code}_{name}") for name in STATE}
 
 
 def main(argv):
