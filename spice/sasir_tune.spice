@@ -50,8 +50,8 @@ xa2 vdd vss s tap m vbp vbn sasir_opamp
 xsc vdd vss b m h phi1 phi2 clkok vbn vbp sasir_scres
 
 * LOOP AMPLIFIER AND GATE FILTER
-xa1 vdd vss a h o1 vbp vbn sasir_opamp
-xrf o1 vtune vss rppd w=2u l=130u ; 16.8 kohm, pole above 0.6 MHz with the bus load
+xa1 vdd vss a h o1 vbp e1b e2b e3b sasir_loopamp
+xrf o1 vtune vss rppd w=2u l=65u ; 8.4 kohm, pole above 1.1 MHz with the bus load
 xcf vtune vss cap_cmim w=81.6u l=81.6u ; 10 pF, dominates the bus load
 xrg vtune g0 vss rppd w=2u l=2u ; links the g0 bus to vtune
 

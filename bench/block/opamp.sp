@@ -1,5 +1,6 @@
-sasir_opamp in unity feedback at 0.12 V out, sinking twice I0
+sasir_opamp in unity feedback at 0.12 V out, sinking twice I0, and sasir_loopamp at its loop operating point
 .include $ROOT/spice/sasir_opamp.spice
+.include $ROOT/spice/sasir_loopamp.spice
 
 * SUPPLY AND BIAS
 vdd vdd 0 {vdd}
@@ -22,6 +23,20 @@ cload out 0 2p
 
 xdut vdd 0 inp inn out vbp vbn sasir_opamp
 
+* LOOP AMPLIFIER AT CODE 2
+* A level shift in the feedback holds the inputs near A and the output near
+* vtune, where A1 works in the loop.
+vina1 inpa1 0 dc 0.39
+vshift outa1 fba1 dc 0.43
+lfba1 fba1 inna1 1T
+cfba1 inna1 0 1p
+ve1b e1b 0 dc 0
+ve2b e2b 0 dc 0
+ve3b e3b 0 dc {vdd}
+xa1 vdd 0 inpa1 inna1 outa1 vbp e1b e2b e3b sasir_loopamp
+rfa1 outa1 vtunea1 8.4k
+cfa1 vtunea1 0 10p
+
 .control
 set num_threads=1
 op
@@ -29,13 +44,13 @@ let sys_offset_mv = 1000*(v(out)-v(inp))
 let nmos_margin_mv = 1000*(@n.xdut.xm6.nsg13_lv_nmos[vds]-@n.xdut.xm6.nsg13_lv_nmos[vdss])
 let pmos_margin_mv = 1000*(abs(@n.xdut.xm7.nsg13_lv_pmos[vds])-abs(@n.xdut.xm7.nsg13_lv_pmos[vdss]))
 let tail_margin_mv = 1000*(abs(@n.xdut.xm5.nsg13_lv_pmos[vds])-abs(@n.xdut.xm5.nsg13_lv_pmos[vdss]))
-let idd_ua = -1e6*i(vdd)
+let a1_offset_mv = 1000*(v(inna1)-v(inpa1))
 echo "out_v = $&v(out)"
 echo "sys_offset_mv = $&sys_offset_mv"
 echo "nmos_margin_mv = $&nmos_margin_mv"
 echo "pmos_margin_mv = $&pmos_margin_mv"
 echo "tail_margin_mv = $&tail_margin_mv"
-echo "idd_ua = $&idd_ua"
+echo "a1_offset_mv = $&a1_offset_mv"
 ac dec 40 1 100meg
 let loop = -v(out)/v(inn)
 let loop_db = db(loop)

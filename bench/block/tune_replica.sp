@@ -1,5 +1,6 @@
 sasir_tune replica at its operating drop against a zero-bias copy of R3
 .include $ROOT/spice/sasir_opamp.spice
+.include $ROOT/spice/sasir_loopamp.spice
 .include $ROOT/spice/sasir_lock.spice
 .include $ROOT/spice/sasir_tune.spice
 .include $ROOT/spice/sasir_rtune3.spice
