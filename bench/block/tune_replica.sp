@@ -43,7 +43,11 @@ set num_threads=1
 op
 let drop = v(xtune.a) - v(xtune.m)
 let g_replica = @n.xtune.xmia.nsg13_lv_pmos[ids]/drop
-let g_zero = abs(i(vplus))/1m
+* Gate leakage of the copy's triodes enters its channel and leaves by both
+* ends, about 1% of the 28 nA that 1 mV drives, so the conductance is taken
+* from the mean of the two end currents, where the leakage cancels.
+let g_zero = (abs(i(vplus)) + abs(i(vminus)))/2/1m
+let leak_pct = 100*(abs(i(vminus))/abs(i(vplus)) - 1)
 let replica_error_pct = 100*(g_replica/g_zero - 1)
 let drop_mv = 1000*drop
 let r_replica_kohm = 1e-3/g_replica
@@ -52,6 +56,7 @@ echo "drop_mv = $&drop_mv"
 echo "vtune_v = $&v(vtune)"
 echo "r_replica_kohm = $&r_replica_kohm"
 echo "tap_s_mv = $&tap_s_mv"
+echo "leak_pct = $&leak_pct"
 echo "replica_error_pct = $&replica_error_pct"
 .endc
 .end
