@@ -46,4 +46,10 @@ cw3ip oip vss 5f  ; estimate, output trace
 cw3qp oqp vss 5f  ; estimate, output trace
 cw3in oin vss 5f  ; estimate, output trace
 cw3qn oqn vss 5f  ; estimate, output trace
+* The gate buses run about 800 um of Metal2 past every tunable resistor,
+* at 0.12 fF/um (0.5 um line, area, fringe and one neighbour).
+cwg0 g0 vss 100f  ; estimate, gate bus across the core
+cwg1 g1 vss 100f  ; estimate, gate bus across the core
+cwg2 g2 vss 100f  ; estimate, gate bus across the core
+cwg3 g3 vss 100f  ; estimate, gate bus across the core
 .ends sasir_ppf
