@@ -99,9 +99,11 @@ meas tran vtune_step_v avg v(vtune) from=30u to=32u
 * POLE SETTLING
 * The drop carries clock ripple, so the pole error is taken from its mean
 * over one clock period every 0.25 us and compared with the settled value.
+* The windows run on through the settled span, so a late settling is never
+* cut short at the span's start.
 let settle_us = 0
 let window = 0
-while window < 44
+while window < 52
   let t1 = 1u + 0.25u*window
   let t2 = t1 + 125n
   meas tran drop_w avg drop from=$&t1 to=$&t2
@@ -113,7 +115,7 @@ while window < 44
 end
 let step_settle_us = 0
 let window = 0
-while window < 32
+while window < 40
   let t1 = 22u + 0.25u*window
   let t2 = t1 + 125n
   meas tran drop_w avg drop from=$&t1 to=$&t2
