@@ -19,11 +19,12 @@ module sasir_ctrl (
 
   localparam int DECIDE_CYCLES = 256;
   localparam int HOLD_CYCLES = 768;
+  localparam int QUIET_CYCLES = 32;  // 1 us without more or less counts as lock
 
   // RESET SYNCHRONISERS
   // The phase generator is reset by en alone. The detector is retriggered by
-  // phi1, so holding phi1 in reset while the clock is reported missing would
-  // never let the detector see the clock return.
+  // the phases, so holding them in reset while the clock is reported missing
+  // would never let the detector see the clock return.
   logic [1:0] en_sync;
   logic       rst_phase_n;
 
@@ -78,11 +79,34 @@ module sasir_ctrl (
     end
   end
 
+  // LOCK FILTER
+  // A comparator counts as released only after it has stayed low for
+  // QUIET_CYCLES. One that toggles with clock or supply ripple near its
+  // threshold then neither lets a step through nor makes ready flicker.
+  logic [4:0] more_quiet_count, less_quiet_count;
+  logic       more_quiet, less_quiet;
+
+  always_ff @(posedge clk_ref or negedge rst_search_n) begin
+    if (!rst_search_n) begin
+      more_quiet_count <= '0;
+      less_quiet_count <= '0;
+    end else begin
+      if (more_sync[1]) more_quiet_count <= '0;
+      else if (!more_quiet) more_quiet_count <= more_quiet_count + 5'd1;
+
+      if (less_sync[1]) less_quiet_count <= '0;
+      else if (!less_quiet) less_quiet_count <= less_quiet_count + 5'd1;
+    end
+  end
+
+  assign more_quiet = (more_quiet_count == 5'(QUIET_CYCLES - 1));
+  assign less_quiet = (less_quiet_count == 5'(QUIET_CYCLES - 1));
+
   // A step is taken only where the loop agrees with the window, so a read
   // made while vtune is still slewing never steps the code the wrong way.
-  assign locked    = !more_sync[1] && !less_sync[1];
-  assign step_up   = up_sync[1] && !dn_sync[1] && !less_sync[1];
-  assign step_down = dn_sync[1] && !up_sync[1] && !more_sync[1];
+  assign locked    = more_quiet && less_quiet;
+  assign step_up   = up_sync[1] && !dn_sync[1] && less_quiet;
+  assign step_down = dn_sync[1] && !up_sync[1] && more_quiet;
 
   // COARSE-CODE SEARCH
   logic [7:0] decide_count;

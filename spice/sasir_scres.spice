@@ -30,13 +30,21 @@ xms3 h p1 b vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u ; 
 xmd3 h p1b h vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; half-size dummy
 
 * CLOCK DETECTOR
-xmchg t vbp vdd vdd sg13_lv_pmos w=0.5u l=2u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; about 0.75 uA
-xct t vss cap_cmim w=28.3u l=28.3u ; 1.2 pF, crosses the inverter in about 1 us
-xmdis t p1 vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; empties C_t within one phi1 pulse
-xmn3a k1 t vss vss sg13_lv_nmos w=0.5u l=1u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; long, limits crowbar current on the slow ramp
-xmp3a k1 t vdd vdd sg13_lv_pmos w=0.5u l=1u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; long, limits crowbar current on the slow ramp
-xmn3b k2 k1 vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; minimum
-xmp3b k2 k1 vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; balanced edges
-xmn3c clkok k2 vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; drives the logic input
-xmp3c clkok k2 vdd vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u ; balanced edges
+* Each phase empties a ramp of its own, so a clock that stops with one phase
+* held high still lets the other ramp run up. clkok falls when either ramp
+* crosses the NOR, about 1 us after the last pulse of that phase.
+xmchg1 t1 vbp vdd vdd sg13_lv_pmos w=0.5u l=2u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; about 0.6 uA
+xct1 t1 vss cap_cmim w=28.3u l=28.3u ; 1.2 pF, crosses the NOR in about 1 us
+xmdis1 t1 p1 vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; empties C_t1 within one phi1 pulse
+xmchg2 t2 vbp vdd vdd sg13_lv_pmos w=0.5u l=2u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; about 0.6 uA
+xct2 t2 vss cap_cmim w=28.3u l=28.3u ; 1.2 pF, crosses the NOR in about 1 us
+xmdis2 t2 p2 vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; empties C_t2 within one phi2 pulse
+xmn3a k1 t1 vss vss sg13_lv_nmos w=0.5u l=1u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; long, limits crowbar current on the slow ramp
+xmn3b k1 t2 vss vss sg13_lv_nmos w=0.5u l=1u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; long, limits crowbar current on the slow ramp
+xmp3a k1 t1 k1p vdd sg13_lv_pmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; series pair, twice as wide
+xmp3b k1p t2 vdd vdd sg13_lv_pmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; series pair, twice as wide
+xmn3c k2 k1 vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; minimum
+xmp3c k2 k1 vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; balanced edges
+xmn3d clkok k2 vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; drives the logic input
+xmp3d clkok k2 vdd vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u ; balanced edges
 .ends
