@@ -15,12 +15,19 @@ vs s 0 0.35
 vtune vtune 0 pwl(0 0 100u {vdd-0.08} 200u 0)
 
 xdut vdd 0 vtune s vbn vbp up dn sasir_window
+
+* TRIODE PROBE
+* One unit of the core's triode, its channel at s, gives the threshold
+* voltage that the lower threshold is meant to sit 0.1 V above.
+vprobe probe 0 0.8
+xprobe s probe s 0 sg13_lv_nmos w=0.34u l=4u ng=2 as=0.1156p ad=0.0646p ps=2.04u pd=1.1u
 cup up 0 10f
 cdn dn 0 10f
 
 .options method=gear reltol=1e-4
 .control
 set num_threads=1
+save all @n.xprobe.nsg13_lv_nmos[vth]
 tran 20n 200u 0 20n
 meas tran vddv find v(vdd) at=1u
 let half = vddv/2
@@ -37,11 +44,41 @@ let up_below_vdd_v = vddv - up_on_v
 let dn_above_s_v = dn_on_v - 0.35
 let up_hyst_mv = 1000*(up_on_v-up_off_v)
 let dn_hyst_mv = 1000*(dn_off_v-dn_on_v)
+let vth_v = @n.xprobe.nsg13_lv_nmos[vth][0]
+let dn_overdrive_v = dn_above_s_v - vth_v
+
+* LEVELS 25 MV EACH SIDE OF EVERY CROSSING
+let step_t = 0.025/slope
+let t_up_a1 = up_rise + step_t
+let t_up_a2 = up_fall - step_t
+let t_up_b1 = up_rise - step_t
+let t_up_b2 = up_fall + step_t
+let t_dn_b1 = dn_fall - step_t
+let t_dn_b2 = dn_rise + step_t
+let t_dn_a1 = dn_fall + step_t
+let t_dn_a2 = dn_rise - step_t
+meas tran up_a1 find v(up) at=$&t_up_a1
+meas tran up_a2 find v(up) at=$&t_up_a2
+meas tran up_b1 find v(up) at=$&t_up_b1
+meas tran up_b2 find v(up) at=$&t_up_b2
+meas tran dn_b1 find v(dn) at=$&t_dn_b1
+meas tran dn_b2 find v(dn) at=$&t_dn_b2
+meas tran dn_a1 find v(dn) at=$&t_dn_a1
+meas tran dn_a2 find v(dn) at=$&t_dn_a2
+let up_high_above = (up_a1 gt half) * (up_a2 gt half)
+let up_low_below = (up_b1 gt half) + (up_b2 gt half)
+let dn_high_below = (dn_b1 gt half) * (dn_b2 gt half)
+let dn_low_above = (dn_a1 gt half) + (dn_a2 gt half)
 * the two bias diodes of the bench draw 10 uA
 meas tran idd_avg avg i(vdd) from=0 to=200u
 let idd_ua = -1e6*idd_avg - 10
 echo "up_below_vdd_v = $&up_below_vdd_v"
 echo "dn_above_s_v = $&dn_above_s_v"
+echo "dn_overdrive_v = $&dn_overdrive_v"
+echo "up_high_above = $&up_high_above"
+echo "up_low_below = $&up_low_below"
+echo "dn_high_below = $&dn_high_below"
+echo "dn_low_above = $&dn_low_above"
 echo "up_hyst_mv = $&up_hyst_mv"
 echo "dn_hyst_mv = $&dn_hyst_mv"
 echo "idd_ua = $&idd_ua"
