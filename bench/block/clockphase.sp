@@ -8,7 +8,7 @@ sasir_scres and the logic, clk_ref stopped once in each phase of the reference c
 * multiple of four, so each stop freezes the phases one state later than the
 * last one.
 .param tclk=31.25n
-.param stop1={784*tclk + 20n} pause={64*tclk} run={785*tclk}
+.param stop1={816*tclk + 20n} pause={64*tclk} run={785*tclk}
 .param restart1={stop1 + pause} stop2={restart1 + run}
 .param restart2={stop2 + pause} stop3={restart2 + run}
 .param restart3={stop3 + pause} stop4={restart3 + run}
@@ -82,6 +82,7 @@ let phases_return_ns = 0
 let ready_return_min_us = 1000
 let ready_return_max_us = 0
 let code_wrong = 0
+let ready_low_at_stop = 0
 let detector_ua = 0
 foreach k 1 2 3 4
   let t_stop = stop$k
@@ -94,6 +95,7 @@ foreach k 1 2 3 4
   meas tran phi2_now find v(phi2) at=$&t_frozen
   meas tran phi1_before find v(phi1) at=$&t_before
   meas tran phi2_before find v(phi2) at=$&t_before
+  meas tran ready_at_stop find v(ready) at=$&t_frozen
 
   * phi1 high, the gap after it, phi2 high, the gap after it
   let high1 = phi1_now gt $half
@@ -125,6 +127,7 @@ foreach k 1 2 3 4
   let ready_return_min_us = min(ready_return_min_us, 1e6*(ready_rise - t_restart))
   let ready_return_max_us = max(ready_return_max_us, 1e6*(ready_rise - t_restart))
   let clkok_drops = clkok_drops + (clkok_min lt $half)
+  let ready_low_at_stop = ready_low_at_stop + (ready_at_stop lt $half)
   let code_wrong = code_wrong + (e1_code lt $half) + (e2_code lt $half) + (e3_code gt $half)
   let detector_ua = max(detector_ua, 1e6*(abs(charge1) + abs(charge2)))
 end
@@ -139,6 +142,7 @@ echo "ready_return_min_us = $&ready_return_min_us"
 echo "ready_return_max_us = $&ready_return_max_us"
 echo "ready_first_us = $&ready_first_us"
 echo "clkok_drops = $&clkok_drops"
+echo "ready_low_at_stop = $&ready_low_at_stop"
 echo "code_wrong = $&code_wrong"
 echo "detector_ua = $&detector_ua"
 rusage all
