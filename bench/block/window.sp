@@ -31,15 +31,18 @@ save all @n.xprobe.nsg13_lv_nmos[vth]
 tran 20n 200u 0 20n
 meas tran vddv find v(vdd) at=1u
 let half = vddv/2
-meas tran up_rise when v(up)=half rise=1
-meas tran up_fall when v(up)=half fall=1
-meas tran dn_fall when v(dn)=half fall=1
-meas tran dn_rise when v(dn)=half rise=1
+* The first crossing of each output lies on the rising ramp and the second
+* on the falling one, whatever their direction, so a comparator of the wrong
+* polarity fails the level checks below.
+meas tran up_rising when v(up)=half cross=1
+meas tran up_falling when v(up)=half cross=2
+meas tran dn_rising when v(dn)=half cross=1
+meas tran dn_falling when v(dn)=half cross=2
 let slope = (vddv-0.08)/100e-6
-let up_on_v = up_rise*slope
-let up_off_v = (vddv-0.08) - (up_fall-100e-6)*slope
-let dn_off_v = dn_fall*slope
-let dn_on_v = (vddv-0.08) - (dn_rise-100e-6)*slope
+let up_on_v = up_rising*slope
+let up_off_v = (vddv-0.08) - (up_falling-100e-6)*slope
+let dn_off_v = dn_rising*slope
+let dn_on_v = (vddv-0.08) - (dn_falling-100e-6)*slope
 let up_below_vdd_v = vddv - up_on_v
 let dn_above_s_v = dn_on_v - 0.35
 let up_hyst_mv = 1000*(up_on_v-up_off_v)
@@ -49,26 +52,26 @@ let dn_overdrive_v = dn_above_s_v - vth_v
 
 * LEVELS 25 MV EACH SIDE OF EVERY CROSSING
 let step_t = 0.025/slope
-let t_up_a1 = up_rise + step_t
-let t_up_a2 = up_fall - step_t
-let t_up_b1 = up_rise - step_t
-let t_up_b2 = up_fall + step_t
-let t_dn_b1 = dn_fall - step_t
-let t_dn_b2 = dn_rise + step_t
-let t_dn_a1 = dn_fall + step_t
-let t_dn_a2 = dn_rise - step_t
-meas tran up_a1 find v(up) at=$&t_up_a1
-meas tran up_a2 find v(up) at=$&t_up_a2
-meas tran up_b1 find v(up) at=$&t_up_b1
-meas tran up_b2 find v(up) at=$&t_up_b2
-meas tran dn_b1 find v(dn) at=$&t_dn_b1
-meas tran dn_b2 find v(dn) at=$&t_dn_b2
-meas tran dn_a1 find v(dn) at=$&t_dn_a1
-meas tran dn_a2 find v(dn) at=$&t_dn_a2
-let up_high_above = (up_a1 gt half) * (up_a2 gt half)
-let up_low_below = (up_b1 gt half) + (up_b2 gt half)
-let dn_high_below = (dn_b1 gt half) * (dn_b2 gt half)
-let dn_low_above = (dn_a1 gt half) + (dn_a2 gt half)
+let t_up_above_rising = up_rising + step_t
+let t_up_below_rising = up_rising - step_t
+let t_up_above_falling = up_falling - step_t
+let t_up_below_falling = up_falling + step_t
+let t_dn_above_rising = dn_rising + step_t
+let t_dn_below_rising = dn_rising - step_t
+let t_dn_above_falling = dn_falling - step_t
+let t_dn_below_falling = dn_falling + step_t
+meas tran up_above_rising find v(up) at=$&t_up_above_rising
+meas tran up_below_rising find v(up) at=$&t_up_below_rising
+meas tran up_above_falling find v(up) at=$&t_up_above_falling
+meas tran up_below_falling find v(up) at=$&t_up_below_falling
+meas tran dn_above_rising find v(dn) at=$&t_dn_above_rising
+meas tran dn_below_rising find v(dn) at=$&t_dn_below_rising
+meas tran dn_above_falling find v(dn) at=$&t_dn_above_falling
+meas tran dn_below_falling find v(dn) at=$&t_dn_below_falling
+let up_high_above = (up_above_rising gt half) * (up_above_falling gt half)
+let up_low_below = (up_below_rising gt half) + (up_below_falling gt half)
+let dn_high_below = (dn_below_rising gt half) * (dn_below_falling gt half)
+let dn_low_above = (dn_above_rising gt half) + (dn_above_falling gt half)
 * the two bias diodes of the bench draw 10 uA
 meas tran idd_avg avg i(vdd) from=0 to=200u
 let idd_ua = -1e6*idd_avg - 10
