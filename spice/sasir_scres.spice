@@ -32,12 +32,12 @@ xmd3 h p1b h vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u ;
 * CLOCK DETECTOR
 * Each phase empties a ramp of its own, so a clock that stops with one phase
 * held high still lets the other ramp run up. clkok falls when either ramp
-* crosses the NOR, about 1 us after the last pulse of that phase.
-xmchg1 t1 vbp vdd vdd sg13_lv_pmos w=0.5u l=2u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; about 0.6 uA
-xct1 t1 vss cap_cmim w=28.3u l=28.3u ; 1.2 pF, crosses the NOR in about 1 us
+* crosses the NOR, within 1 us of the last pulse of that phase.
+xmchg1 t1 vbp vdd vdd sg13_lv_pmos w=0.5u l=2u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; about 0.8 uA
+xct1 t1 vss cap_cmim w=28.3u l=28.3u ; 1.2 pF, crosses the NOR in about 0.7 us
 xmdis1 t1 p1 vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; empties C_t1 within one phi1 pulse
-xmchg2 t2 vbp vdd vdd sg13_lv_pmos w=0.5u l=2u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; about 0.6 uA
-xct2 t2 vss cap_cmim w=28.3u l=28.3u ; 1.2 pF, crosses the NOR in about 1 us
+xmchg2 t2 vbp vdd vdd sg13_lv_pmos w=0.5u l=2u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; about 0.8 uA
+xct2 t2 vss cap_cmim w=28.3u l=28.3u ; 1.2 pF, crosses the NOR in about 0.7 us
 xmdis2 t2 p2 vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; empties C_t2 within one phi2 pulse
 xmn3a k1 t1 vss vss sg13_lv_nmos w=0.5u l=1u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; long, limits crowbar current on the slow ramp
 xmn3b k1 t2 vss vss sg13_lv_nmos w=0.5u l=1u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; long, limits crowbar current on the slow ramp
