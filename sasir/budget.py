@@ -308,7 +308,7 @@ def report(low=1e6, high=3e6, folder=None):
 
     out.append("")
     out.append("SWITCHED-CAPACITOR CHARGE SHARING (mean of B - M over its end-of-phi1 value)")
-    for ratio in (10, 20, 50):
+    for ratio in (5, 10, 20, 50):
         mean, held = charge_sharing_steps(ratio)
         out.append(f"  C_B = {ratio:3d} C_sc   formula {100 * charge_sharing_error(ratio):+6.3f}%   "
                    f"time steps {100 * mean:+6.3f}%   held value {100 * held:+.1e}%")

@@ -19,10 +19,8 @@ xmd2t top p2b top vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.
 xmd2m m p2b m vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; half-size dummy, keeps the gate charge off M
 
 * SMOOTHING
-xcb1 b m cap_cmim w=76u l=76u ; quarter of C_B, 10 C_sc in all
-xcb2 b m cap_cmim w=76u l=76u ; quarter of C_B, 10 C_sc in all
-xcb3 b m cap_cmim w=76u l=76u ; quarter of C_B, 10 C_sc in all
-xcb4 b m cap_cmim w=76u l=76u ; quarter of C_B, 10 C_sc in all
+xcb1 b m cap_cmim w=76u l=76u ; half of C_B, 5 C_sc in all, B settles in 0.6 us
+xcb2 b m cap_cmim w=76u l=76u ; half of C_B, 5 C_sc in all, B settles in 0.6 us
 
 * HOLD
 xch h m cap_cmim w=31.6u l=31.6u ; 1.5 pF, small for a short tracking lag
