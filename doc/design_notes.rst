@@ -75,3 +75,107 @@ Logic missing in the command benches of a fresh clone
 - Cause: ngspice lower-cases the d_cosim path, and the clone's folder name held capitals, so Icarus could not open the compiled logic. The benches' own error check did not look for "Unable to open", so the transient went on without logic.
 - Fix: the command benches link the compiled logic into each run folder under a lower-case name, and treat "Unable to open" and mismatched co-simulator port counts as errors. The plain decks were not affected, because signoff links the logic into their run folders itself.
 - Run: .ci/run on a fresh clone under /tmp with an empty HOME; the start-up transient of the loop bench rerun outside signoff from a clone under /tmp/UpCase.
+
+Loop crossover that moved with the code and temperature
+-------------------------------------------------------
+
+- Symptom: with a Tian probe at every code, A1's crossover was 38, 78 and 128 kHz at codes 1, 2 and 3 at tt_1v20_27, 22 to 67 kHz at ff_1v32_125 and up to 163 kHz at ss_1v08_m40, a factor of 7.4 in all.
+- Cause: the loop gain grows with the triode width that the code drives, and A1's weak-inversion gm fell with temperature on a flat bias while the triode's beta fell too.
+- Fix: A1 is a cell of its own, sasir_loopamp. Its tail and output currents come from one diode that widens with the code, fed by U_T ln 4 over 20 kohm less a flat 0.75 uA, so the bias rises faster than absolute temperature. The crossover lies between 158 and 211 kHz at every code that regulates at the three corners, with 67 degrees or more.
+- Run: signoff sim signoff/sasir.toml loop at tt_1v20_27, ss_1v08_m40 and ff_1v32_125.
+
+Loop amplifier offset when only its tail was switched
+-----------------------------------------------------
+
+- Symptom: switching only A1's tail with the code raised A - H from 0.07 mV to 1.05 mV at code 1 at tt_1v20_27, and at ff_1v32_125 no code regulated.
+- Cause: the mirror's diode node followed the tail current while the output stage's input stayed where the fixed output current put it, and the first stage's finite gain turned the difference into input offset.
+- Fix: the output PMOS is mirrored from the same diode as the tail, at four times its current. A - H is 0.14 mV or less at every code that regulates.
+- Run: the loop deck outside signoff at tt_1v20_27 and ff_1v32_125.
+
+Margin lost to a smaller Miller capacitor
+-----------------------------------------
+
+- Symptom: with A1's Miller capacitor at 4.8 pF and half the currents, the margin at code 3 fell to 51 degrees at 158 kHz at tt_1v20_27.
+- Cause: A1's output pole, set by the gate of its output NMOS and the 14 pF gate-filter load, fell to about 0.8 MHz, and the filter pole at 0.7 MHz took another 13 degrees.
+- Fix: the capacitor is back at 9.6 pF with doubled currents, and the filter resistor is 8.4 kohm, which puts the filter pole at 1.1 to 2.0 MHz.
+- Run: the loop deck outside signoff at tt_1v20_27, and with the filter resistor halved alone.
+
+Replica curvature that was gate leakage
+---------------------------------------
+
+- Symptom: the replica bench read +0.38% at tt_1v20_27 and +0.57% at ff_1v32_125, and a replica drop one third lower moved it only to +0.37% and +0.52%.
+- Cause: gate leakage of the zero-bias copy's triodes (0.8% at tt_1v20_27 and 1.5% at ff_1v32_125 of the 28 nA that 1 mV drives) enters its channel, and the bench read its current at one end only.
+- Fix: the copy's conductance is the mean of its two end currents. The error is -0.01%, +0.01% and -0.17% at the three corners.
+- Run: signoff sim signoff/sasir.toml replica at the three corners, and a string of 18 rppd segments against one merged device (within 0.01%).
+
+Start-up held back by the smoothing capacitor
+---------------------------------------------
+
+- Symptom: with a 206 kHz crossover, the pole still took 8.4 us to settle within 1% at tt_1v20_27.
+- Cause: B charges through C_B and the switched-capacitor resistance with a time constant of about 1.25 us, so H reaches 1% only at 7.5 us, and the loop follows H.
+- Fix: C_B is halved to 5 C_sc. The hold capacitor takes B's end-of-phi1 value, so the larger sawtooth on B does not reach H. Settling is 6.1, 5.4 and 6.9 us at tt_1v20_27, ss_1v08_m40 and ff_1v32_125, and f C_sc R_rep moved by +0.02, +0.30 and -0.05%.
+- Run: signoff sim signoff/sasir.toml tune at the three corners, before and after.
+
+Op-amp output NMOS at 0.12 V and 125 C
+--------------------------------------
+
+- Symptom: the output NMOS of sasir_opamp is in triode at 0.12 V out: -10.9 mV at tt_1v20_27 and -54.4 mV at ff_1v32_125.
+- Cause: at 125 C the model's saturation voltage in weak inversion stays at about 0.145 V whatever the size, above the 0.12 V output.
+- Attempts at ff_1v32_125: xm6 at 72u/2u gave -45.1 mV with -16.5 mV of offset; xm6 at 144u/10u gave -46.3 mV with -8.1 mV of offset; the output stage at half current gave -46.6 mV with -11.4 mV of offset and 54 degrees. None was kept, because each spoils A2's offset. In the loop, A2's output sits at 0.24 to 0.39 V with 118 to 199 mV of margin (tune bench).
+- Run: bench/block/opamp.sp outside signoff at ff_1v32_125 and tt_1v20_27 with each change.
+
+Lock-pair thresholds lost in mismatch
+-------------------------------------
+
+- Symptom: over 12 mismatch samples at tt_1v20_27 the first-cut lock pair tripped between -4.8 and +10.3 mV, and in 4 samples a threshold lay on the wrong side of A = H, so ready would never rise.
+- Cause: the 2 um by 1 um NMOS mirror loads sat in weak inversion with the pair's own gm, so their 3.9 mV of mismatch reached the input in full, against a built-in offset of 3.7 mV.
+- Fix: 15 : 13 input fingers of 4 um by 2 um for about 6 mV, and 4 um by 16 um loads in strong inversion. Over 10 samples at each corner the band lies between 3.97 and 8.37 mV.
+- Run: DC sweeps with the kit's mismatch sections outside signoff, then signoff sim signoff/sasir.toml lock --samples 10 at the three corners.
+
+Clock detector blind to a stop with phi1 high
+---------------------------------------------
+
+- Symptom: in the clockphase bench with the phi1-only detector, at the stop that froze phi1 high, clkok and ready stayed high through the whole stop.
+- Cause: phi1 alone emptied the detector's capacitor, and a phi1 held high keeps it empty.
+- Fix: each phase empties a ramp of its own, and a NOR of the two gives clkok. It now falls 0.70 to 0.80 us after every stop.
+- Run: clockphase at tt_1v20_27 with the old sasir_scres, then signoff sim clockphase at the three corners.
+
+Comparators dominating the clock-stop bench
+-------------------------------------------
+
+- Symptom: the clockphase bench took 310 s of CPU at tt_1v20_27.
+- Cause: the clock edges set about 1,700 time points a microsecond, and every point evaluates every device. The window and lock pair were 43 of about 100 MOS, though their inputs were held.
+- Fix: the bench drives up, dn, more and less from sources at their in-window, in-lock levels, and the comparators' own benches cover them. The run takes 164 s.
+- Run: 10 us cuts of the bench with and without the comparators.
+
+First clock stop before the power-up ready
+------------------------------------------
+
+- Symptom: at ss_1v08_m40 the clockphase bench reported ready falling 27.2 us after the first stop.
+- Cause: the first stop came at 24.52 us, before the power-up ready, so ready was already low.
+- Fix: the first stop moved to 25.52 us, and a row counts stops that find ready low.
+- Run: signoff sim clockphase at ss_1v08_m40.
+
+Window level checks blind to a swapped comparator
+-------------------------------------------------
+
+- Symptom: the first level checks sampled either side of the measured rise and fall of up. With the comparator's inputs swapped, rise and fall trade ramps, and the checks still passed.
+- Cause: the sample points were tied to the edge direction rather than to the ramp.
+- Fix: crossings are taken in order (the first on the rising ramp, the second on the falling one). A swapped upper comparator now fails window_up_above and window_up_below.
+- Run: the window bench at tt_1v20_27 with the gates of xm3 and xm4 swapped, outside signoff.
+
+Triode probe stalls the window bench
+------------------------------------
+
+- Symptom: "Timestep too small, trouble with node vbn" at ff_1v32_125 as the up comparator switched.
+- Cause: not isolated. It appeared only with the probe NMOS's gate on the vtune ramp.
+- Fix: the probe's gate sits on its own DC source, and only its threshold voltage at S is read.
+- Run: signoff sim signoff/sasir.toml window --corner ff_1v32_125.
+
+A fast cold crossing that needs code 1, not 0
+---------------------------------------------
+
+- Symptom: the row coarse_code_fast_cold expected code 0 at ff, -40 C, bcs, 1.32 V, and the search ended at code 1.
+- Cause: the expectation came from the plan's square-law headroom estimate. Operating points of the loop at every code and crossing (python3 -m sasir.codes) put code 1 there at vtune 0.730 V, 171 mV of triode overdrive and 54 mV above the lower threshold. No crossing needs code 0. Raising the lower threshold by the 54 mV that code 0 would need makes ss, -40 C, bcs, 1.08 V cycle between codes 0 and 1, so the window was left as it is.
+- Fix: the row holds the code that the operating points give, code 1, as the plan's headroom table asks (its estimates are replaced by the tables at the same corners).
+- Run: python3 -m sasir.codes at the 16 crossings and tt_1v20_27, and a loop-alone transient at ff_1v32_m40 with bcs passives (step from 2 to 1 at 8.44 us, final code 1).
