@@ -1,37 +1,37 @@
-SASIR clock stop for 20 us at 60 us and its return, whole IP on transistors
+SASIR clock stop for 20 us and its return, tuning loop alone
 .include $ROOT/bench/fixture/rails.spice
 .include $ROOT/bench/fixture/clock.spice
 .include $ROOT/bench/fixture/aggressor.spice
 .include $ROOT/bench/fixture/quadrature.spice
-.include $ROOT/spice/sasir_ppf.spice
 .include $ROOT/spice/sasir_scres.spice
 .include $ROOT/spice/sasir_tune.spice
 .include $ROOT/spice/sasir_ctrl.spice
-.include $ROOT/spice/sasir_top.spice
 
-.param ripple=0 clock_stop=60u clock_restart=80u
-.include $ROOT/bench/fixture/whole_ip.spice
+* The clock stops once ready has risen and stays low for 20 us. The run ends
+* 60 us after its return, so a retune that misses 50 us is still seen.
+.param ripple=0 clock_stop=30u clock_restart=50u
+.include $ROOT/bench/fixture/loop_alone.spice
 xsource in_ip in_qp in_in in_qn sasir_quiet vcm=0.75
 
 .options method=trap reltol=1e-3
 .control
-save v(xdut.xtune.a) v(xdut.xtune.m) v(xdut.s) v(xdut.vtune) v(xdut.e1) v(xdut.e2) v(xdut.e3)
-+ v(ready) v(vdd_ip) v(vss) i(vmeter) v(xdut.xbias.ref)
+save v(xtune.a) v(xtune.m) v(s) v(vtune) v(e1) v(e2) v(e3) v(ready) v(vdd_ip) v(vss) i(vmeter) v(xbias.ref)
 set xtrtol=7
-tran 1n 140u 0 2n
+tran 1n 110u 0 2n
+rusage time
 set wr_singlescale
 set wr_vecnames
-let a = v(xdut.xtune.a)
-let m = v(xdut.xtune.m)
-let s = v(xdut.s)
-let vtune = v(xdut.vtune)
-let e1 = v(xdut.e1) - v(vss)
-let e2 = v(xdut.e2) - v(vss)
-let e3 = v(xdut.e3) - v(vss)
+let a = v(xtune.a)
+let m = v(xtune.m)
+let s = v(s)
+let vtune = v(vtune)
+let e1 = v(e1) - v(vss)
+let e2 = v(e2) - v(vss)
+let e3 = v(e3) - v(vss)
 let ready = v(ready) - v(vss)
 let vdd_pin = v(vdd_ip) - v(vss)
 let idd = i(vmeter)
-let vref = v(xdut.xbias.ref) - v(vss)
+let vref = v(xbias.ref) - v(vss)
 wrdata clockstop.dat a m s vtune e1 e2 e3 ready vdd_pin idd vref
 .endc
 .end

@@ -11,19 +11,30 @@ SASIR image rejection from power-up, whole IP on transistors
 
 .param ripple=0 clock_stop=1 clock_restart=1
 .include $ROOT/bench/fixture/whole_ip.spice
+.include $ROOT/bench/fixture/schedule.spice
 
-* Tones of 10 mV on every pin, wanted sequence until 56 us, image after
-xsource in_ip in_qp in_in in_qn sasir_quadrature vcm=0.75 amp=10m swap=56u
+* WINDOWS
+* The wanted window runs 4 us from the opening, the Q pair is swapped at its
+* end, and the image window runs 4 us after 2 us of settling.
+bswap swap 0 v = time > 1e-6 * (v(open_us) + 4) ? 1 : 0
+bdone done 0 v = time > 1e-6 * (v(open_us) + 10) ? 1 : 0
+
+* Tones of 10 mV on every pin
+xsource in_ip in_qp in_in in_qn swap sasir_quadrature vcm=0.75 amp=10m
 
 .options method=trap reltol=1e-3
 .control
-save v(out_p) v(out_n) v(in_ip) v(in_in)
+save v(out_p) v(out_n) v(in_ip) v(in_in) v(xdut.xtune.a) v(xdut.xtune.m) v(open_us) v(done)
 set xtrtol=7
-tran 1n 62u 0 2n
+stop when v(done) > 0.5
+tran 1n 50u 0 2n
+rusage time
 set wr_singlescale
 set wr_vecnames
 let output = v(out_p) - v(out_n)
 let inputs = v(in_ip) - v(in_in)
-wrdata irr.dat output inputs
+let drop = v(xdut.xtune.a) - v(xdut.xtune.m)
+let open_us = v(open_us)
+wrdata irr.dat output inputs drop open_us
 .endc
 .end

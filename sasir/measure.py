@@ -2,8 +2,6 @@
 import numpy as np
 
 TONES_HZ = 1.0e6 + 0.25e6 * np.arange(9)
-WANTED_S = (52e-6, 56e-6)
-IMAGE_S = (58e-6, 62e-6)
 
 
 def read_wrdata(path):
@@ -40,15 +38,15 @@ def db(ratio):
     return 20.0 * np.log10(np.abs(ratio))
 
 
-def image_rejection(time, output, inputs, freqs=TONES_HZ, wanted=WANTED_S, image=IMAGE_S):
+def image_rejection(time, output, inputs, wanted, image, freqs=TONES_HZ):
     """Rejection and wanted gain per tone, from one run with the Q pair swapped between windows."""
     gain_wanted = np.abs(phasors(time, output, freqs, *wanted)) / np.abs(phasors(time, inputs, freqs, *wanted))
     gain_image = np.abs(phasors(time, output, freqs, *image)) / np.abs(phasors(time, inputs, freqs, *image))
     return db(gain_wanted / gain_image), db(gain_wanted)
 
 
-def irr_figures(time, output, inputs, freqs=TONES_HZ):
-    rejection, gain = image_rejection(time, output, inputs, freqs)
+def irr_figures(time, output, inputs, wanted, image, freqs=TONES_HZ):
+    rejection, gain = image_rejection(time, output, inputs, wanted, image, freqs)
     at_2m = int(np.argmin(np.abs(np.asarray(freqs) - 2e6)))
     return {
         "irr_min_db": float(np.min(rejection)),

@@ -7,6 +7,8 @@ import pytest
 from sasir import measure
 
 HERE = os.path.dirname(__file__)
+WANTED = (52e-6, 56e-6)
+IMAGE = (58e-6, 62e-6)
 
 
 def tones(time, amplitude, freqs, phase=0.0):
@@ -34,7 +36,7 @@ def test_irr_known_answer():
     inputs = tones(time, 20e-3, freqs)
     swapped = time >= 57e-6
     output = np.where(swapped, tones(time, 0.01 * 0.5 * 20e-3, freqs), tones(time, 0.5 * 20e-3, freqs))
-    figures = measure.irr_figures(time, output, inputs)
+    figures = measure.irr_figures(time, output, inputs, WANTED, IMAGE)
     assert figures["irr_min_db"] == pytest.approx(40.0, abs=0.01)
     assert figures["irr_2m_db"] == pytest.approx(40.0, abs=0.01)
     assert figures["gain_min_db"] == pytest.approx(-6.02, abs=0.01)
@@ -46,7 +48,7 @@ def test_irr_sign_follows_the_windows():
     freqs = measure.TONES_HZ
     inputs = tones(time, 20e-3, freqs)
     output = np.where(time >= 57e-6, tones(time, 10e-3, freqs), tones(time, 0.1e-3, freqs))
-    figures = measure.irr_figures(time, output, inputs)
+    figures = measure.irr_figures(time, output, inputs, WANTED, IMAGE)
     assert figures["irr_min_db"] == pytest.approx(-40.0, abs=0.01)
 
 
@@ -58,7 +60,7 @@ def test_irr_picks_the_worst_tone():
     image[8] = 1e-3
     leak = sum(a * np.sin(2 * np.pi * f * time + k) for k, (a, f) in enumerate(zip(image, freqs)))
     output = np.where(time >= 57e-6, leak, tones(time, 20e-3, freqs))
-    figures = measure.irr_figures(time, output, inputs)
+    figures = measure.irr_figures(time, output, inputs, WANTED, IMAGE)
     assert figures["irr_min_db"] == pytest.approx(26.02, abs=0.01)
     assert figures["irr_2m_db"] == pytest.approx(46.02, abs=0.01)
 
