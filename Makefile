@@ -2,7 +2,7 @@ PYTHON ?= python3
 CORNER ?= tt_1v20_27
 BUILD := build
 
-.PHONY: all deps rtl tables budget test signoff bench clean
+.PHONY: all deps rtl tables budget test signoff bench crossings clean
 
 all: rtl
 
@@ -38,6 +38,14 @@ signoff: deps rtl
 # one bench at one corner while designing: make bench BENCH=startup CORNER=tt_1v20_27
 bench: deps rtl
 	signoff sim signoff/sasir.toml $(BENCH) --corner $(CORNER) --samples 0
+
+# SWEEPS OUTSIDE CI
+# make crossings [CROSSINGS=ss_1v08_125,ff_1v32_m40] [BENCHES=opamp,window]
+CROSSINGS ?=
+BENCHES ?=
+JOBS ?= 2
+crossings: deps rtl
+	JOBS=$(JOBS) $(PYTHON) -m sasir.crossing sweep "$(CROSSINGS)" "$(BENCHES)"
 
 clean:
 	rm -rf $(BUILD)
