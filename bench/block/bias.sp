@@ -2,8 +2,10 @@ sasir_bias from a 1 us supply ramp, then disabled
 .include $ROOT/spice/sasir_bias.spice
 
 * SUPPLY AND ENABLE
-vdd vdd 0 pwl(0 0 1u {vdd})
-ven en 0 pwl(0 0 1u {vdd} 20u {vdd} 20.1u 0)
+* The dc values serve the loop's ac runs, which sasir.biasloop makes from
+* this netlist with a Tian probe at the gate of xm2.
+vdd vdd 0 dc {vdd} pwl(0 0 1u {vdd})
+ven en 0 dc {vdd} pwl(0 0 1u {vdd} 20u {vdd} 20.1u 0)
 
 xdut vdd 0 en vbn vbp sasir_bias
 
@@ -57,5 +59,6 @@ echo "idd_ua = $&idd_on_ua"
 echo "idd_off_ua = $&idd_off_ua"
 echo "vbn_off_v = $&vbn_off"
 echo "vbp_off_v = $&vbp_off"
+rusage time
 .endc
 .end
