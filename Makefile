@@ -2,7 +2,7 @@ PYTHON ?= python3
 CORNER ?= tt_1v20_27
 BUILD := build
 
-.PHONY: all deps rtl tables budget test signoff bench crossings clean
+.PHONY: all deps rtl tables budget test signoff bench crossings spread clean
 
 all: rtl
 
@@ -46,6 +46,11 @@ BENCHES ?=
 JOBS ?= 2
 crossings: deps rtl
 	JOBS=$(JOBS) $(PYTHON) -m sasir.crossing sweep "$(CROSSINGS)" "$(BENCHES)"
+
+# make spread [SEEDS=10]
+SEEDS ?= 10
+spread: deps rtl
+	JOBS=$(JOBS) $(PYTHON) -m sasir.spread $(SEEDS) $(CORNER)
 
 clean:
 	rm -rf $(BUILD)
