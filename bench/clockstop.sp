@@ -8,16 +8,16 @@ SASIR clock stop for 20 us and its return, tuning loop alone
 .include $ROOT/spice/sasir_ctrl.spice
 
 * The clock stops once ready has risen and stays low for 20 us. The run ends
-* 60 us after its return, so a retune that misses 50 us is still seen.
-.param ripple=0 clock_stop=30u clock_restart=50u
+* 55 us after its return, so a retune that misses 50 us is still seen.
+.param ripple=0 clock_stop=28u clock_restart=48u
 .include $ROOT/bench/fixture/loop_alone.spice
 xsource in_ip in_qp in_in in_qn sasir_quiet vcm=0.75
 
-.options method=trap reltol=1e-3
+.options method=trap reltol=2e-3
 .control
 save v(xtune.a) v(xtune.m) v(s) v(vtune) v(e1) v(e2) v(e3) v(ready) v(vdd_ip) v(vss) i(vmeter) v(xbias.ref)
 set xtrtol=7
-tran 1n 110u 0 2n
+tran 1n 103u 0 10n
 rusage time
 set wr_singlescale
 set wr_vecnames

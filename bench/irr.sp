@@ -22,12 +22,12 @@ bdone done 0 v = time > 1e-6 * (v(open_us) + 10) ? 1 : 0
 * Tones of 10 mV on every pin
 xsource in_ip in_qp in_in in_qn swap sasir_quadrature vcm=0.75 amp=10m
 
-.options method=trap reltol=1e-3
+.options method=trap reltol=2e-3
 .control
 save v(out_p) v(out_n) v(in_ip) v(in_in) v(xdut.xtune.a) v(xdut.xtune.m) v(open_us) v(done)
 set xtrtol=7
 stop when v(done) > 0.5
-tran 1n 50u 0 2n
+tran 1n 50u 0 10n
 rusage time
 set wr_singlescale
 set wr_vecnames

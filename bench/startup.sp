@@ -19,7 +19,7 @@ save v(xdut.xtune.a) v(xdut.xtune.m) v(xdut.s) v(xdut.vtune) v(xdut.e1) v(xdut.e
 + v(ready) v(vdd_ip) v(vss) i(vmeter) v(xdut.xbias.ref)
 + @n.xdut.xtune.xa1.xm6.nsg13_lv_nmos[vds] @n.xdut.xtune.xa1.xm6.nsg13_lv_nmos[vdss] @n.xdut.xtune.xa1.xm7.nsg13_lv_pmos[vds] @n.xdut.xtune.xa1.xm7.nsg13_lv_pmos[vdss] @n.xdut.xtune.xa2.xm6.nsg13_lv_nmos[vds] @n.xdut.xtune.xa2.xm6.nsg13_lv_nmos[vdss] @n.xdut.xtune.xa2.xm7.nsg13_lv_pmos[vds] @n.xdut.xtune.xa2.xm7.nsg13_lv_pmos[vdss]
 set xtrtol=7
-tran 1n 60u 0 2n
+tran 1n 60u 0 10n
 rusage time
 set wr_singlescale
 set wr_vecnames

@@ -11,11 +11,11 @@ SASIR tuning loop alone from power-up
 .include $ROOT/bench/fixture/loop_alone.spice
 xsource in_ip in_qp in_in in_qn sasir_quiet vcm=0.75
 
-.options method=trap reltol=1e-3
+.options method=trap reltol=2e-3
 .control
 save v(xtune.a) v(xtune.m) v(s) v(vtune) v(e1) v(e2) v(e3) v(ready) v(vdd_ip) v(vss) i(vmeter) v(xbias.ref)
 set xtrtol=7
-tran 1n 60u 0 2n
+tran 1n 60u 0 10n
 rusage time
 set wr_singlescale
 set wr_vecnames

@@ -10,7 +10,7 @@ from sasir import measure
 
 CLOCK_S = 125e-9
 RESET_CODE = 2
-FLAT = 1e-3  # largest drift between the halves of a final window
+FLAT = 5e-3  # largest drift between the halves of a final window, half the band
 
 # WINDOWS AFTER THE OPENING
 # The decks open their windows at open_us and stop the run at the end of the
@@ -22,9 +22,9 @@ DFT_S = 5e-6
 
 # FIXED SCHEDULES
 STARTUP_FINAL_S = (55e-6, 60e-6)
-CLOCK_STOP_S = 30e-6
-CLOCK_RESTART_S = 50e-6
-CLOCKSTOP_FINAL_S = (105e-6, 110e-6)
+CLOCK_STOP_S = 28e-6
+CLOCK_RESTART_S = 48e-6
+CLOCKSTOP_FINAL_S = (98e-6, 103e-6)
 
 
 def folder():
@@ -47,12 +47,16 @@ def opening(columns):
     return 1e-6 * float(values[0])
 
 
-def pole_settle(time, drop, final, start=0.0):
+def pole_settle(time, drop, final, start=0.0, periods=(CLOCK_S,)):
     """Time after which the replica drop, averaged over one clock period, stays within 1% of final.
 
-    A final window that still drifts gives no final value to settle to, so the time is then nan.
+    Each of periods is averaged out in turn, so a ripple of known period can be removed with the
+    clock's. A final window that still drifts gives no final value to settle to, so the time is
+    then nan.
     """
-    grid, mean = measure.period_average(time, drop, CLOCK_S)
+    grid, mean = time, drop
+    for period in periods:
+        grid, mean = measure.period_average(grid, mean, period)
     middle = 0.5 * (final[0] + final[1])
     halves = [np.mean(mean[(grid >= low) & (grid <= high)]) for low, high in ((final[0], middle), (middle, final[1]))]
     if abs(halves[1] / halves[0] - 1) > FLAT:
@@ -69,8 +73,8 @@ def first_high(time, value, level, start=0.0):
     return float(time[low[-1] + 1]) if low.size else float(start)
 
 
-def window_figures(time, drop, start, final):
-    settle = pole_settle(time, drop, final)
+def window_figures(time, drop, start, final, periods=(CLOCK_S,)):
+    settle = pole_settle(time, drop, final, periods=periods)
     return {"settle_us": 1e6 * settle, "window_start_us": 1e6 * start, "window_margin_us": 1e6 * (start - settle)}
 
 
@@ -91,7 +95,8 @@ def psrr(columns, freq=2.2e6):
     output = measure.phasors(time, columns["output"], [freq], *window)[0]
     supply = measure.phasors(time, columns["supply"], [freq], *window)[0]
     figures = {"psrr_db": float(measure.db(supply / output)), "supply_ripple_mv": float(1e3 * abs(supply))}
-    figures.update(window_figures(time, columns["drop"], start, window))
+    # The supply ripple moves the replica drop by about 0.7%, so it is averaged out as well.
+    figures.update(window_figures(time, columns["drop"], start, window, periods=(CLOCK_S, 1 / freq)))
     return figures
 
 

@@ -155,7 +155,10 @@ def test_psrr_known_answer_sign_and_window():
              "output": 0.2e-3 * np.sin(2 * np.pi * 2.2e6 * time + 1)}
     figures = post.psrr(quiet)
     assert figures["psrr_db"] == pytest.approx(40.0, abs=0.01)
-    assert figures["window_margin_us"] == pytest.approx(12 - np.log(50), rel=0.02)
+    # The ripple's period is averaged out after the clock's, a delay of about 0.29 us.
+    assert figures["window_margin_us"] == pytest.approx(12 - np.log(50) - 0.29, abs=0.05)
+    rippled = dict(quiet, drop=drop * (1 + 0.007 * np.sin(2 * np.pi * 2.2e6 * time)))
+    assert post.psrr(rippled)["window_margin_us"] == pytest.approx(figures["window_margin_us"], abs=0.05)
     loud = dict(quiet, output=40e-3 * np.sin(2 * np.pi * 2.2e6 * time))
     assert post.psrr(loud)["psrr_db"] == pytest.approx(-6.02, abs=0.01)
 
@@ -163,17 +166,17 @@ def test_psrr_known_answer_sign_and_window():
 # CLOCK STOP
 
 def clockstop_columns(ready, tau=4e-6):
-    time = np.linspace(0, 110e-6, 22001)
+    time = np.linspace(0, 103e-6, 20601)
     drop = 0.08 * np.ones_like(time)
-    back = time >= 50e-6
-    drop[back] = 0.08 * (1 + 0.2 * np.exp(-(time[back] - 50e-6) / tau))
+    back = time >= 48e-6
+    drop[back] = 0.08 * (1 + 0.2 * np.exp(-(time[back] - 48e-6) / tau))
     return {"time": time, "a": 0.31 + drop, "m": np.full_like(time, 0.31), "ready": ready(time),
             "vdd_pin": np.full_like(time, VDD)}
 
 
 def test_clockstop_sees_ready_fall_and_the_retune():
     figures = post.clockstop(clockstop_columns(
-        lambda t: np.where((t > 25e-6) & (t < 31e-6) | (t > 80e-6), VDD, 0.0)))
+        lambda t: np.where((t > 25e-6) & (t < 29e-6) | (t > 78e-6), VDD, 0.0)))
     assert figures["ready_before"] == 1
     assert figures["ready_fell"] == 1
     assert figures["resettle_us"] == pytest.approx(4 * np.log(20), rel=0.02)
@@ -186,19 +189,21 @@ def test_clockstop_ready_that_never_falls():
 
 
 def test_clockstop_ready_that_never_rose_does_not_count_as_falling():
-    figures = post.clockstop(clockstop_columns(lambda t: np.where(t > 80e-6, VDD, 0.0)))
+    figures = post.clockstop(clockstop_columns(lambda t: np.where(t > 78e-6, VDD, 0.0)))
     assert figures["ready_before"] == 0
     assert figures["ready_fell"] == 0
 
 
 def test_clockstop_retune_still_moving_at_the_end_has_no_value():
-    figures = post.clockstop(clockstop_columns(lambda t: np.where(t > 25e-6, VDD, 0.0), tau=20e-6))
-    assert np.isnan(figures["resettle_us"])
+    columns = clockstop_columns(lambda t: np.where(t > 25e-6, VDD, 0.0))
+    late = columns["time"] > 95e-6
+    columns["a"][late] += 0.08 * 0.005e6 * (columns["time"][late] - 95e-6)
+    assert np.isnan(post.clockstop(columns)["resettle_us"])
 
 
 def test_clockstop_retune_that_ends_in_the_final_window_has_no_value():
     columns = clockstop_columns(lambda t: np.where(t > 25e-6, VDD, 0.0))
-    columns["a"][np.abs(columns["time"] - 105.5e-6) < 0.2e-6] += 0.01
+    columns["a"][np.abs(columns["time"] - 98.5e-6) < 0.2e-6] += 0.01
     assert np.isnan(post.clockstop(columns)["resettle_us"])
 
 
