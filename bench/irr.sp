@@ -29,6 +29,7 @@ set xtrtol=7
 stop when v(done) > 0.5
 tran 1n 50u 0 10n
 rusage time
+echo `sh $ROOT/bench/fixture/cputime.sh`
 set wr_singlescale
 set wr_vecnames
 let output = v(out_p) - v(out_n)

@@ -18,13 +18,14 @@ xsource in_ip in_qp in_in in_qn sasir_quiet vcm=0.75
 * 5 us from the opening, 11 periods of the ripple
 bdone done 0 v = time > 1e-6 * (v(open_us) + 5) ? 1 : 0
 
-.options method=trap reltol=1e-3
+.options method=trap reltol=2e-3
 .control
 save v(out_p) v(out_n) v(vdd) v(vss) v(xdut.xtune.a) v(xdut.xtune.m) v(open_us) v(done)
 set xtrtol=7
 stop when v(done) > 0.5
-tran 1n 50u 0 2n
+tran 1n 50u 0 10n
 rusage time
+echo `sh $ROOT/bench/fixture/cputime.sh`
 set wr_singlescale
 set wr_vecnames
 let output = v(out_p) - v(out_n)

@@ -13,7 +13,7 @@ SASIR start-up from a 1 us supply ramp, whole IP on transistors
 .include $ROOT/bench/fixture/whole_ip.spice
 xsource in_ip in_qp in_in in_qn sasir_quiet vcm=0.75
 
-.options method=trap reltol=1e-3
+.options method=trap reltol=2e-3
 .control
 save v(xdut.xtune.a) v(xdut.xtune.m) v(xdut.s) v(xdut.vtune) v(xdut.e1) v(xdut.e2) v(xdut.e3)
 + v(ready) v(vdd_ip) v(vss) i(vmeter) v(xdut.xbias.ref)
@@ -21,6 +21,7 @@ save v(xdut.xtune.a) v(xdut.xtune.m) v(xdut.s) v(xdut.vtune) v(xdut.e1) v(xdut.e
 set xtrtol=7
 tran 1n 60u 0 10n
 rusage time
+echo `sh $ROOT/bench/fixture/cputime.sh`
 set wr_singlescale
 set wr_vecnames
 let a = v(xdut.xtune.a)

@@ -17,6 +17,7 @@ save v(xtune.a) v(xtune.m) v(s) v(vtune) v(e1) v(e2) v(e3) v(ready) v(vdd_ip) v(
 set xtrtol=7
 tran 1n 60u 0 10n
 rusage time
+echo `sh $ROOT/bench/fixture/cputime.sh`
 set wr_singlescale
 set wr_vecnames
 let a = v(xtune.a)

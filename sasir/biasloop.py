@@ -6,13 +6,14 @@ from pathlib import Path
 
 import numpy as np
 
-from sasir import measure, post
+from sasir import kit, measure, post
 
 CELL = "sasir_bias"
 DEVICE = "xm2"  # every loop of the reference passes through this gate
 GATE = 2
 PROBE = "vprobe_loop"
 INJECT = "iprobe_loop"
+CPU_TIME = kit.ROOT / "bench/fixture/cputime.sh"
 
 
 def probed(cells):
@@ -47,7 +48,7 @@ def ac_deck(run_deck, cells_name, node):
                  f"wrdata tian_{run}.dat vr vi ir ii"]
     start = ["set wr_singlescale", "set wr_vecnames", "op",
              "let op_iref_ua = 1e6 * v(xdut.ref) * (-i(vr)) / 0.35", 'echo "op_iref_ua = $&op_iref_ua"']
-    control = "\n".join(start + runs + ["rusage time"])
+    control = "\n".join(start + runs + [f"echo `sh {CPU_TIME}`"])
     return f"{netlist}\n.control\n{control}\n.endc\n.end\n"
 
 

@@ -58,12 +58,19 @@ def simulate(deck, folder, name):
         deck = deck.replace(str(LOGIC), "./sasir_ctrl.vvp")
     path = folder / f"{name}.sp"
     path.write_text(deck)
-    result = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True)
-    log = result.stdout + result.stderr
+    # The child is reaped with wait4, so that its own CPU time is known even
+    # while other runs share the pool.
+    process = subprocess.Popen(["ngspice", "-b", path.name], cwd=folder, text=True,
+                               stdout=subprocess.PIPE, stderr=subprocess.STDOUT)
+    log = process.stdout.read()
+    process.stdout.close()
+    _, status, usage = os.wait4(process.pid, 0)
+    process.returncode = os.waitstatus_to_exitcode(status)
+    log += f"ngspice CPU time (seconds) = {usage.ru_utime + usage.ru_stime:.2f}\n"
     (folder / f"{name}.log").write_text(log)
     bad = FAILED.findall(log)
-    if result.returncode != 0 or bad:
-        raise RuntimeError(f"{name}: ngspice failed in {folder}: {bad[:3] or result.returncode}")
+    if process.returncode != 0 or bad:
+        raise RuntimeError(f"{name}: ngspice failed in {folder}: {bad[:3] or process.returncode}")
     return log
 
 
@@ -133,7 +140,7 @@ def block_bench(corner, bench, folder):
         raise RuntimeError(f"{bench} printed no figures")
     if bench == "bias":
         figures.update(bias_loop(folder, log))
-    figures["cpu_s"] = post.cpu_seconds(log) if "Total analysis time" in log else float("nan")
+    figures["cpu_s"] = post.cpu_seconds(log)
     return figures
 
 

@@ -32,10 +32,14 @@ def folder():
 
 
 def cpu_seconds(log):
-    """CPU time of the analyses, from the line that ngspice's `rusage time` prints."""
-    found = re.findall(r"^Total analysis time \(seconds\) = (\S+)", log, re.M)
+    """CPU time of an ngspice run, from the line that bench/fixture/cputime.sh prints into its log.
+
+    ngspice's own `rusage time` reports the elapsed time of the analysis, which runs long on a
+    shared machine, so it is not used.
+    """
+    found = re.findall(r"^ngspice CPU time \(seconds\) = (\S+)", log, re.M)
     if not found:
-        raise ValueError("the log holds no analysis time: the deck must end with rusage time")
+        raise ValueError("the log holds no CPU time: the deck must echo the output of cputime.sh")
     return float(found[-1])
 
 

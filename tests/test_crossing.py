@@ -2,7 +2,7 @@ import csv
 
 import pytest
 
-from sasir import crossing, kit
+from sasir import crossing, kit, post
 
 
 def test_sixteen_crossings_with_and_against():
@@ -63,3 +63,12 @@ def test_usage_and_unknown_benches():
     assert crossing.main(["crossing", "sweep", "ss_1v08_125", "nothing"]) == 2
     with pytest.raises(ValueError):
         crossing.main(["crossing", "sweep", "xx_1v08_125"])
+
+
+def test_simulate_records_the_child_cpu_time_and_fails_on_errors(tmp_path):
+    deck = "* divider\nv1 a 0 1\nr1 a b 1k\nr2 b 0 1k\n.control\nop\necho \"half = $&v(b)\"\n.endc\n.end\n"
+    log = crossing.simulate(deck, tmp_path, "divider")
+    assert crossing.printed(log)["half"] == pytest.approx(0.5)
+    assert post.cpu_seconds(log) >= 0
+    with pytest.raises(RuntimeError):
+        crossing.simulate(deck.replace("r2 b 0 1k", "r2 b 0 1k\nq9 x y z nomodel"), tmp_path, "broken")

@@ -209,21 +209,24 @@ def test_clockstop_retune_that_ends_in_the_final_window_has_no_value():
 
 # CPU TIME AND THE COMMAND LINE
 
-LOG = """Note: Simulation executed from .control section
-Total analysis time (seconds) = 241.5
+LOG = """Total analysis time (seconds) = 250.1
+ngspice CPU time (seconds) = 241.5
+Note: Simulation executed from .control section
 """
 
 
 def test_cpu_time_from_the_log():
     assert post.cpu_seconds(LOG) == pytest.approx(241.5)
-    assert post.cpu_seconds(LOG + "Total analysis time (seconds) = 250.25\n") == pytest.approx(250.25)
+    assert post.cpu_seconds(LOG + "ngspice CPU time (seconds) = 250.25\n") == pytest.approx(250.25)
 
 
 def test_cpu_time_missing_or_garbled_fails():
     with pytest.raises(ValueError):
         post.cpu_seconds("Note: Simulation executed from .control section\n")
     with pytest.raises(ValueError):
-        post.cpu_seconds("Total analysis time (seconds) = fast\n")
+        post.cpu_seconds("Total analysis time (seconds) = 250.1\n")
+    with pytest.raises(ValueError):
+        post.cpu_seconds("ngspice CPU time (seconds) = fast\n")
 
 
 def test_main_prints_the_cpu_time(tmp_path, monkeypatch, capsys):

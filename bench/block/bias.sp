@@ -60,5 +60,6 @@ echo "idd_off_ua = $&idd_off_ua"
 echo "vbn_off_v = $&vbn_off"
 echo "vbp_off_v = $&vbp_off"
 rusage time
+echo `sh $ROOT/bench/fixture/cputime.sh`
 .endc
 .end
