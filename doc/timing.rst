@@ -1,19 +1,38 @@
 Bench times
 ===========
 
-Every whole-IP transient runs the real switched capacitor, the logic in
-d_cosim, the clock with 0.2 ns edges and the aggressor. Its cost is set by
-the number of time points at the clock edges (about 2,000 a microsecond) and
-by the PSP evaluation of 230 MOS devices at each point. One ngspice thread
-simulates about one microsecond of the whole IP in 11 to 12 s of CPU time,
-with trap integration, reltol = 1e-3 and ``set xtrtol=7``.
+A whole-IP transient runs the real switched capacitor, the logic in d_cosim,
+the clock with 0.2 ns edges and the aggressor. Its cost is set by the number
+of time points at the clock and switching edges (about 1,900 a microsecond)
+and by the evaluation of some 270 MOS devices at each point. The loop-alone
+benches keep the same edges with about 170 devices, and cost a little over
+half as much a microsecond.
+
+Every transient deck uses trap integration, ``set xtrtol=7``, reltol = 2e-3
+and TMAX = 10 ns. Against reltol = 1e-3 and TMAX = 2 ns, these settings moved
+the irr figures at tt_1v20_27 by at most 0.013 dB (irr_2m_db 48.848 against
+48.861 dB), the psrr figures of two mismatch samples by 0.001 dB, and the
+start-up figures at ff_1v32_125 by 0.016 mV (centring) and 0.3% (supply
+current), and saved 11 to 20% of the CPU time.
+
+How a run is timed
+------------------
+
+Every transient deck ends with a line that reads the ngspice process's own
+CPU time (user and system, all threads, d_cosim included) from /proc through
+bench/fixture/cputime.sh, and its post prints it as the figure ``cpu_s``. The
+crossing benches take their child's CPU time from ``wait4``. ngspice's
+``rusage time`` is also in each log, but it gives the analysis's elapsed
+time, which ran 3 to 7% above the CPU time while other simulations shared
+the machine. The figures below are the CPU time of ``signoff sim`` with one
+run and one thread, read with /usr/bin/time, so they include about a second
+of the tool's own work.
 
 Single runs
 -----------
 
-The figures below are CPU times of one ngspice run, read from the runs of
-``signoff sim`` at the corner given. They hold when no more runs than cores
-share the machine.
+All runs were made on the schematic, with the aggressor, on a shared 8-core
+machine with no more runs than cores.
 
 .. list-table::
    :header-rows: 1
@@ -22,43 +41,135 @@ share the machine.
      - simulated
      - corner
      - CPU time
+     - a simulated us
    * - irr
-     - 62 us transient
+     - 22 us transient (windows open at 12 us)
      - tt_1v20_27
-     - 12 min (one run beside one psrr run on 8 cores)
+     - 162 s
+     - 7.4 s
+   * - irr
+     - 22 us transient
+     - ss_1v08_m40
+     - 190 s
+     - 8.6 s
+   * - irr
+     - 28 us transient (windows open at 18 us)
+     - ff_1v32_125
+     - 230 s
+     - 8.2 s
    * - psrr
-     - 60 us transient
-     - tt_1v20_27
-     - 12 min (the same pair of runs)
+     - 17 us transient (window opens at 12 us)
+     - tt_1v20_27, two mismatch samples
+     - 146 s each
+     - 8.6 s
    * - startup
-     - 100 us transient
+     - 60 us transient
+     - ss_1v08_m40
+     - 468 s
+     - 7.8 s
+   * - startup
+     - 60 us transient
+     - ff_1v32_125
+     - 467 s
+     - 7.8 s
+   * - clockstop (loop alone)
+     - 103 us transient, clock stopped from 28 to 48 us
      - tt_1v20_27
-     - 19.5 min
+     - 418 s
+     - 4.1 s
+   * - cross_slow (loop alone)
+     - 60 us transient
+     - ss, 125 C, wcs, 1.08 V
+     - 278 s
+     - 4.6 s
+   * - cross_fast (loop alone)
+     - 60 us transient
+     - ff, -40 C, bcs, 1.32 V
+     - 277 s
+     - 4.6 s
+   * - tune
+     - two 40 us transients of the loop and the core, no logic
+     - tt_1v20_27
+     - 219 s
+     - 2.7 s
+   * - replica, opamp, bias
+     - operating points, ac runs and a short transient
+     - tt_1v20_27
+     - 1.2 to 2.4 s each
+     -
+
+The loop alone costs 4.1 s a microsecond at tt_1v20_27 against 7.4 s for the
+whole IP, 0.55 times as much.
+
+Whole sign-off
+--------------
+
+A whole sign-off makes 13 irr runs (three corners and ten mismatch samples at
+tt_1v20_27), 10 psrr runs (mismatch samples), 3 startup runs, one clockstop
+run, the two crossing runs, three runs each of the tune, replica, opamp,
+bias, loop and noise benches, and the planted fault's three loop runs.
+
+.. list-table::
+   :header-rows: 1
+
+   * - bench
+     - runs
+     - CPU time a run
+     - CPU time
+   * - irr
+     - 11 at tt_1v20_27, 1 at ss_1v08_m40, 1 at ff_1v32_125
+     - 162, 190 and 230 s
+     - 2,202 s
+   * - psrr
+     - 10
+     - 146 s
+     - 1,460 s
+   * - startup
+     - 3
+     - 468 s (tt_1v20_27 estimated from ss and ff)
+     - 1,404 s
    * - clockstop
-     - 140 us transient
-     - tt_1v20_27
-     - about 27 min
-   * - loop, noise
-     - 30 us transient, then .ac or .noise
-     - tt_1v20_27
-     - about 6 min each; the small-signal part takes 3 to 5 s
+     - 1
+     - 418 s
+     - 418 s
    * - cross_slow, cross_fast
-     - 100 us transient
-     - own crossings
-     - about 20 min each
+     - 2
+     - 278 s
+     - 555 s
+   * - tune
+     - 3
+     - 219 s (ss and ff estimated from tt)
+     - 657 s
+   * - replica, opamp, bias
+     - 9
+     - 1.2 to 2.4 s
+     - 16 s
+   * - loop, noise, and the fault's loop runs
+     - 9
+     - about 5 s (estimate for an operating point and ac runs)
+     - 45 s
+   * - total
+     -
+     -
+     - 6,757 s (1.9 hours)
 
-Whole run
----------
+The whole-IP benches (irr, psrr and startup) make up 75% of it. With
+segmented rppd strings, as the extracted core will have, a whole-IP
+microsecond costs 1.34 times as much. Applied to those benches and to the
+tune bench, which also simulates the core, the total becomes about
+8,700 s (2.4 hours), under the 3 hours that let CI land on a 2-core
+machine within its 120 minutes.
 
-A whole sign-off holds 13 irr runs, 10 psrr runs, 3 startup runs, one
-clockstop run, 6 loop and noise runs, 2 crossing runs, the tune, replica and
-op-amp block benches at three corners, and the planted fault's 3 loop runs.
-That is about 7.5 hours of CPU time, so about an hour on 8 cores, three
-times the 20-minute aim. The aim is listed as open in signoff/pending.
+Measured and estimated
+----------------------
 
-The first run of .ci/run on a fresh clone spent 3,324 s (55 min) in the spec
-check on 8 cores. In that run the loop, noise and crossing benches ran without
-their logic (see the design notes), so their share was a little short. The run
-was stopped during the fault check, so the time of a whole run with its fault
-is not measured yet; the loop fault adds three loop runs, about 6 min on free
-cores.
+The single runs in the first table were measured with the decks as they are
+now, except where a note says otherwise. The tt_1v20_27 startup run was
+measured only with the earlier settings (reltol = 1e-3, TMAX = 2 ns, 519 s),
+so its figure in the total is the mean of the ss and ff runs. The tune bench
+was timed at tt_1v20_27 alone. The loop and noise benches and the planted
+fault were not timed. Their figure assumes an operating point and ac runs
+without a start-up transient, as finding R1 of the Design review asks. With
+the 30 us start-up transient that they run now, each of the nine runs would
+cost about 220 s more. No whole ``signoff run`` has been timed with these
+benches.
