@@ -45,8 +45,8 @@ machine with no more runs than cores.
    * - irr
      - 22 us transient (windows open at 12 us)
      - tt_1v20_27
-     - 162 s
-     - 7.4 s
+     - 161 s
+     - 7.3 s
    * - irr
      - 22 us transient
      - ss_1v08_m40
@@ -60,8 +60,13 @@ machine with no more runs than cores.
    * - psrr
      - 17 us transient (window opens at 12 us)
      - tt_1v20_27, two mismatch samples
-     - 146 s each
-     - 8.6 s
+     - 122 s each
+     - 7.1 s
+   * - startup
+     - 60 us transient
+     - tt_1v20_27
+     - 429 s
+     - 7.2 s
    * - startup
      - 60 us transient
      - ss_1v08_m40
@@ -92,14 +97,21 @@ machine with no more runs than cores.
      - tt_1v20_27
      - 219 s
      - 2.7 s
+   * - tune
+     - the same
+     - ff_1v32_125
+     - 200 s
+     - 2.5 s
    * - replica, opamp, bias
      - operating points, ac runs and a short transient
      - tt_1v20_27
      - 1.2 to 2.4 s each
      -
 
-The loop alone costs 4.1 s a microsecond at tt_1v20_27 against 7.4 s for the
-whole IP, 0.55 times as much.
+The loop alone costs 4.1 s a microsecond at tt_1v20_27 against 7.3 s for the
+whole IP, 0.56 times as much. The same run took up to 20% more CPU time while
+other simulations shared the machine (psrr 146 s against 122 s a run), so the
+figures are good to about that.
 
 Whole sign-off
 --------------
@@ -118,16 +130,16 @@ bias, loop and noise benches, and the planted fault's three loop runs.
      - CPU time
    * - irr
      - 11 at tt_1v20_27, 1 at ss_1v08_m40, 1 at ff_1v32_125
-     - 162, 190 and 230 s
-     - 2,202 s
+     - 161, 190 and 230 s
+     - 2,191 s
    * - psrr
      - 10
-     - 146 s
-     - 1,460 s
+     - 122 s
+     - 1,215 s
    * - startup
      - 3
-     - 468 s (tt_1v20_27 estimated from ss and ff)
-     - 1,404 s
+     - 429, 468 and 467 s
+     - 1,364 s
    * - clockstop
      - 1
      - 418 s
@@ -138,8 +150,8 @@ bias, loop and noise benches, and the planted fault's three loop runs.
      - 555 s
    * - tune
      - 3
-     - 219 s (ss and ff estimated from tt)
-     - 657 s
+     - 219, 210 and 200 s (ss estimated)
+     - 629 s
    * - replica, opamp, bias
      - 9
      - 1.2 to 2.4 s
@@ -151,25 +163,24 @@ bias, loop and noise benches, and the planted fault's three loop runs.
    * - total
      -
      -
-     - 6,757 s (1.9 hours)
+     - 6,433 s (1.8 hours)
 
-The whole-IP benches (irr, psrr and startup) make up 75% of it. With
+The whole-IP benches (irr, psrr and startup) make up 74% of it. With
 segmented rppd strings, as the extracted core will have, a whole-IP
 microsecond costs 1.34 times as much. Applied to those benches and to the
 tune bench, which also simulates the core, the total becomes about
-8,700 s (2.4 hours), under the 3 hours that let CI land on a 2-core
+8,270 s (2.3 hours), under the 3 hours that let CI land on a 2-core
 machine within its 120 minutes.
 
 Measured and estimated
 ----------------------
 
 The single runs in the first table were measured with the decks as they are
-now, except where a note says otherwise. The tt_1v20_27 startup run was
-measured only with the earlier settings (reltol = 1e-3, TMAX = 2 ns, 519 s),
-so its figure in the total is the mean of the ss and ff runs. The tune bench
-was timed at tt_1v20_27 alone. The loop and noise benches and the planted
-fault were not timed. Their figure assumes an operating point and ac runs
-without a start-up transient, as finding R1 of the Design review asks. With
-the 30 us start-up transient that they run now, each of the nine runs would
-cost about 220 s more. No whole ``signoff run`` has been timed with these
-benches.
+now. The tune bench was timed at tt_1v20_27 and ff_1v32_125, and its ss run
+is the mean of the two. The mismatch samples of irr are taken at the nominal
+run's time, since they simulate the same length. The loop and noise benches
+and the planted fault were not timed. Their figure assumes an operating point
+and ac runs without a start-up transient, as finding R1 of the Design review
+asks. With the 30 us start-up transient that they run now, each of the nine
+runs would cost about 220 s more. No whole ``signoff run`` has been timed
+with these benches.
