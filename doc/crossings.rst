@@ -31,8 +31,13 @@ at ss_1v08_m40 and 12.4 at ff_1v32_125, so the buses carry 0.41, 0.41, 0.83
 and 1.65 pF. The followers drive only the common-mode sense, which leaves
 their DC level and so S unchanged, because no DC flows in the core.
 
+The loop alone follows the whole IP closely. At tt_1v20_27 it settled in
+10.6 us against 10.8 us, to the same vtune within 0.1 mV and the same replica
+drop within 0.01 mV. At ss_1v08_125 both reached code 3, settled in 30.8 and
+30.6 us and raised ready at 40.4 us.
+
 The loop alone costs about 4.1 s of CPU time a simulated microsecond at
-tt_1v20_27, against 7.4 s for the whole IP (see Bench times), because the
+tt_1v20_27, against 7.3 s for the whole IP (see Bench times), because the
 clock and aggressor edges still set its time steps.
 
 Crossing benches in CI
