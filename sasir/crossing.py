@@ -8,7 +8,7 @@ import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-from sasir import kit, measure, post
+from sasir import biasloop, kit, measure, post
 
 ROOT = kit.ROOT
 LOGIC = ROOT / "build/rtl/sasir_ctrl.vvp"
@@ -138,15 +138,14 @@ def block_bench(corner, bench, folder):
     figures = printed(log)
     if not figures:
         raise RuntimeError(f"{bench} printed no figures")
+    figures["cpu_s"] = post.cpu_seconds(log)
     if bench == "bias":
         figures.update(bias_loop(folder, log))
-    figures["cpu_s"] = post.cpu_seconds(log)
     return figures
 
 
 def bias_loop(folder, bench_log):
-    from sasir import biasloop
-
+    """The reference loop's margin from the bias bench just run in folder, with the ac runs' CPU time."""
     netlist = Path(folder, "leaf_cells.spice")
     cells, node = biasloop.probed(netlist.read_text())
     Path(folder, "cells_probed.spice").write_text(cells)
@@ -154,7 +153,7 @@ def bias_loop(folder, bench_log):
     log = simulate(biasloop.ac_deck(deck, "cells_probed.spice", node), folder, "bias_loop")
     if abs(biasloop.printed(log, "op_iref_ua") / biasloop.printed(bench_log, "iref_ua") - 1) > 0.05:
         raise RuntimeError("the bias loop's ac runs found another operating point")
-    return biasloop.figures(folder)
+    return {**biasloop.figures(folder), "loop_cpu_s": post.cpu_seconds(log)}
 
 
 def whole_ip(corner, bench, folder, opening_us):
