@@ -131,11 +131,11 @@ bias, loop and noise benches, and the planted fault's three loop runs.
    * - irr
      - 11 at tt_1v20_27, 1 at ss_1v08_m40, 1 at ff_1v32_125
      - 161, 190 and 230 s
-     - 2,191 s
+     - 2,193 s
    * - psrr
      - 10
-     - 122 s
-     - 1,215 s
+     - 121 s
+     - 1,210 s
    * - startup
      - 3
      - 429, 468 and 467 s
@@ -163,7 +163,7 @@ bias, loop and noise benches, and the planted fault's three loop runs.
    * - total
      -
      -
-     - 6,433 s (1.8 hours)
+     - 6,430 s (1.8 hours)
 
 The whole-IP benches (irr, psrr and startup) make up 74% of it. With
 segmented rppd strings, as the extracted core will have, a whole-IP
@@ -176,11 +176,11 @@ Measured and estimated
 ----------------------
 
 The single runs in the first table were measured with the decks as they are
-now. The tune bench was timed at tt_1v20_27 and ff_1v32_125, and its ss run
-is the mean of the two. The mismatch samples of irr are taken at the nominal
-run's time, since they simulate the same length. The loop and noise benches
-and the planted fault were not timed. Their figure assumes an operating point
-and ac runs without a start-up transient, as finding R1 of the Design review
-asks. With the 30 us start-up transient that they run now, each of the nine
-runs would cost about 220 s more. No whole ``signoff run`` has been timed
-with these benches.
+now. The eleven irr runs at tt_1v20_27 (nominal and ten samples) took 1,773 s
+in one ``signoff sim`` with two runs at a time, and the ten psrr samples
+1,210 s. The tune bench was timed at tt_1v20_27 and ff_1v32_125, and its ss
+run is the mean of the two. The loop and noise benches and the planted fault
+were not timed. Their figure assumes an operating point and ac runs without
+a start-up transient, as finding R1 of the Design review asks. With the 30 us
+start-up transient that they run now, each of the nine runs would cost about
+220 s more. No whole ``signoff run`` has been timed with these benches.
