@@ -73,7 +73,7 @@ alone ends at code 0 or 3, the whole IP's startup and irr benches follow at
 that crossing, with the irr windows opened 3 us after the settling that the
 loop alone showed there.
 
-The sweep runs at most two simulations at once (``JOBS=1`` for one), writes
+The sweep runs ``JOBS`` simulations at once (two unless set, and at most one a core), writes
 every figure to build/crossings/results.csv and the main ones to
 build/crossings/results.rst, and records a failed run with its reason rather
 than stopping. ``CROSSINGS`` and ``BENCHES`` narrow it, for example::

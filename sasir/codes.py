@@ -7,8 +7,7 @@ from pathlib import Path
 
 from sasir import kit, smallsignal
 
-LEAVES = ["sasir_follower", "sasir_rtune1", "sasir_rtune2", "sasir_rtune3", "sasir_sum", "sasir_opamp",
-          "sasir_window", "sasir_lock", "sasir_bias"]
+LEAVES = kit.leaf_cells()
 CODES = (0, 1, 2, 3)
 START_CODE = 2
 PASSIVES_AGAINST = {"ss": "bcs", "ff": "wcs"}

@@ -14,8 +14,7 @@ ROOT = kit.ROOT
 LOGIC = ROOT / "build/rtl/sasir_ctrl.vvp"
 CROSSINGS = {"slow": "ss_1v08_125", "fast": "ff_1v32_m40"}
 FIGURES = ("code", "settle_us", "ready_us", "wrong_way_steps", "vtune_v", "a_minus_m_mv")
-LEAVES = ("sasir_follower", "sasir_rtune1", "sasir_rtune2", "sasir_rtune3", "sasir_sum", "sasir_opamp",
-          "sasir_window", "sasir_lock", "sasir_bias")
+LEAVES = tuple(kit.leaf_cells())
 FAILED = re.compile(r"^\s*(Error|ERROR|Fatal)\b|Timestep too small|simulation\(s\) aborted|failed!"
                     r"|Unable to open|mismatched XSPICE", re.M)
 
@@ -231,8 +230,8 @@ def main(argv):
         for corner in corners:
             kit.corner(corner)
         unknown = set(benches) - set(BLOCK_BENCHES)
-        if unknown or not 1 <= jobs <= 2:
-            print(f"unknown benches {sorted(unknown)} or a pool outside 1 to 2", file=sys.stderr)
+        if unknown or not 1 <= jobs <= (os.cpu_count() or 1):
+            print(f"unknown benches {sorted(unknown)} or a pool outside 1 to the number of cores", file=sys.stderr)
             return 2
         rows = sweep(corners, benches, jobs)
         print(write_table(rows).read_text())

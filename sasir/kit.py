@@ -2,6 +2,7 @@
 import os
 import re
 import subprocess
+import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -31,6 +32,15 @@ def corner(name):
     passive = PASSIVES[process]
     temp = -float(temp[1:]) if temp.startswith("m") else float(temp)
     return Corner(name, process, int(units) + int(hundredths) / 100, temp, res or passive, cap or passive)
+
+
+def leaf_cells(config=ROOT / "signoff/sasir.toml"):
+    """Names of the leaf cells that the sign-off configuration lists, in its order."""
+    with open(config, "rb") as handle:
+        cells = [cell["name"] for cell in tomllib.load(handle).get("cell", [])]
+    if not cells:
+        raise ValueError(f"{config} lists no [[cell]]")
+    return cells
 
 
 def pdk_root():

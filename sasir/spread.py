@@ -42,8 +42,8 @@ def main(argv):
     seeds = int(argv[1]) if len(argv) > 1 else 10
     corner = argv[2] if len(argv) > 2 else "tt_1v20_27"
     jobs = int(os.environ.get("JOBS", "2"))
-    if not 1 <= jobs <= 2 or seeds < 2:
-        print("usage: python3 -m sasir.spread [SEEDS >= 2] [CORNER], with JOBS of 1 or 2", file=sys.stderr)
+    if not 1 <= jobs <= (os.cpu_count() or 1) or seeds < 2:
+        print("usage: python3 -m sasir.spread [SEEDS >= 2] [CORNER], with JOBS from 1 to the number of cores", file=sys.stderr)
         return 2
     with ThreadPoolExecutor(max_workers=jobs) as pool:
         values = list(pool.map(lambda seed: sample(seed, corner, FOLDER / corner / f"seed{seed}"),

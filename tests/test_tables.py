@@ -38,3 +38,14 @@ def test_failed_run_raises(tmp_path, monkeypatch):
     monkeypatch.setattr(tables, "deck", lambda model, triode: ("xbroken a b no_such_cell\n.end\n", []))
     with pytest.raises(RuntimeError):
         tables.build("tt_1v20_27", root=tmp_path)
+
+
+def test_leaf_cells_read_from_the_configuration(tmp_path):
+    assert "sasir_loopamp" in kit.leaf_cells()
+    config = tmp_path / "empty.toml"
+    config.write_text('include = "x.toml"\n')
+    with pytest.raises(ValueError):
+        kit.leaf_cells(config)
+    config.write_text("[[cell]\nname = ")
+    with pytest.raises(Exception):
+        kit.leaf_cells(config)
