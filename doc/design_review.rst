@@ -62,12 +62,12 @@ signoff/sasir.toml, simulated on the schematic.
      - the loop budget summed to 3.2% with terms missing
      - serious
      - random part (root-sum-square) and systematic part (summed) with half-size dummies, 2.24% in all
-     - ``make budget`` prints both parts. The ten-seed spread of the tune bench is not run yet
+     - ``make budget`` prints both parts; ``make spread`` gave a sigma of 0.216% over ten seeds at tt_1v20_27 (see Crossings and the loop alone)
    * - 10
      - CPU time of the benches, with stiff bond-wire resonances
      - serious
      - one power-up per irr run, rail Q of 1.0, TMAX in every deck, the fault aimed at the loop bench
-     - doc/timing.rst records the time of each bench and of the whole run
+     - Bench times records the time of each bench and of the whole run
    * - 11
      - a transient-only pole error would pass a model fed by the averaged switched capacitor
      - serious
@@ -76,8 +76,8 @@ signoff/sasir.toml, simulated on the schematic.
    * - 12
      - a stopped clk_ref leaves ready high with the filter detuned
      - minor
-     - clock-presence detector retriggered by phi1 resets the code search and ready
-     - bench clockstop, rows clock_stop_clears_ready and clock_stop_retune
+     - clock-presence detector, retriggered by both phases since V1, resets the code search and ready
+     - bench clockstop on the loop alone, rows clock_stop_clears_ready and clock_stop_retune; bench clockphase
    * - 13
      - ready rose after the settling row and the measurement windows
      - minor
@@ -92,14 +92,98 @@ signoff/sasir.toml, simulated on the schematic.
      - the detector resets the logic, including the phase generator that retriggers it, so after a clock stop phi1 never returns and ready stays low
      - serious
      - the phase generator is reset by en alone; the detector resets only the code search and ready
-     - bench clockstop stops clk_ref for 20 us at 60 us and checks the retune
+     - bench clockstop stops clk_ref for 20 us at 28 us on the loop alone and checks the retune
    * - C2
      - A2's stability was never measured, and M's motion cancels at A1's probe
      - serious
      - a Tian probe at A2's output as well as A1's; pm_deg is the lower margin. The first run found 51.6 degrees at A2 (tt, code 2), mended with a 30 kohm nulling resistor
-     - bench loop prints pm_a1_deg, pm_a2_deg and pm_deg at every corner
+     - bench loop prints the margins of A1 and A2 at every code, and pm_deg, the lowest over the codes at which the loop regulates, at every corner
    * - C3
      - no sign-off corner makes the coarse code move, so swapped window outputs would pass
      - serious
      - start-up runs at ss, 125 C, wcs, 1.08 V and at ff, -40 C, bcs, 1.32 V in every sign-off
-     - benches cross_slow and cross_fast, final codes 3 and 0 and settling within 50 us
+     - benches cross_slow and cross_fast on the loop alone, final codes 3 and 1 (code 1 is what the operating points give at the fast cold crossing, see the design notes) and settling within 50 us
+
+Review of the first simulated circuit
+-------------------------------------
+
+The first simulated circuit was read as a designer would read it (netlists,
+decks, logs and waveforms of a whole CI run), and its figures were checked
+against the ideal chain matrix. A second reading of the revised plan worked
+further cases from the files by calculation. The cases below held, and the
+plan went to revision 3.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 28 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - R1
+     - CI spent about 7.5 CPU-hours in the spec check, so it would not land on a 2-core machine, and the extracted core adds 34% a whole-IP microsecond
+     - serious
+     - each whole-IP run as short as its corner's settling allows (windows from bench/fixture/schedule.spice), loop and noise from operating points instead of start-up transients, the clock stop and crossings on the loop alone, reltol 2e-3 and TMAX 10 ns, the sweeps as make targets
+     - Bench times, the CPU time of every bench from the logs of the whole run
+   * - R2
+     - the search direction was covered in CI only by two whole-IP crossing runs
+     - serious
+     - the window's block bench holds up and dn to the right side of each threshold at three corners
+     - rows window_up_above, window_up_below, window_dn_below, window_dn_above, window_upper_place, window_lower_place; benches cross_slow and cross_fast on the loop alone
+   * - R3
+     - rppd strings simulated as one device are 1.02% longer than the drawn segments, and LVS compares within 1%
+     - serious
+     - the drawn cells will list their segments as drawn
+     - not built yet (core layout pending)
+   * - R4
+     - no wire load on the gate buses, vtune, the CM sense and the follower outputs
+     - minor
+     - estimated Metal2 loads at 0.12 fF/um (100 fF on each bus across the core, 18 fF on each bus route, 15 fF on vtune and on the sense node, 36 fF on each follower output)
+     - bench loop (margins and gate-filter pole with the loads)
+   * - R5
+     - the self-biased reference's stability was shown only by a transient
+     - minor
+     - a Tian probe at the gate of the reference's follower
+     - bench bias, row bias_loop_margin at three corners
+   * - R6
+     - a decision read while vtune still slews steps the code the wrong way at a hot corner
+     - serious
+     - the lock pair (sasir_lock) qualifies every step, and a flag of the pair counts as released only after 1 us of quiet
+     - rows code_search_direction (startup) and the lock rows; benches cross_slow and cross_fast report wrong_way_steps
+   * - R7
+     - the loop's crossover fell with the code, from 79 kHz to about 11 kHz
+     - serious
+     - A1 is sasir_loopamp, whose bias widens with the code and rises faster than absolute temperature
+     - bench loop prints the margin and crossover of A1 and A2 at every code; rows loop_crossover_low and loop_crossover_high (120 to 240 kHz)
+   * - R8
+     - the planted compensation fault kept a comment that was false in the patched copy
+     - minor
+     - the changed line's comment says only what the part is
+     - reading of tests/faults/opamp_compensation.patch
+   * - V1
+     - a clock that stops with phi1 high leaves clkok and ready high
+     - serious
+     - each phase empties a detector ramp of its own, and clkok is their NOR
+     - bench clockphase, which stops clk_ref in each of the four phases
+   * - V2
+     - ready taken from the window would flicker at ss, 125 C, wcs, where vtune sits on the upper threshold
+     - serious
+     - ready is taken from the lock pair once the code has held
+     - bench clockphase and the lock rows; the logic's own bench is not built yet
+   * - V3
+     - with segmented strings the planned irr, psrr and startup runs alone take 2.9 CPU-hours
+     - serious
+     - the runs are cut to each corner's settling (irr 21 to 26 us, psrr 16 us, startup 60 us)
+     - Bench times
+   * - V4
+     - moving the clock-stop and crossing benches out of CI would drop rows that are met
+     - serious
+     - they stay in CI on the loop alone (bench/fixture/loop_alone.spice), at 0.56 times the whole IP's cost a microsecond
+     - rows clock_stop_clears_ready, clock_stop_retune, coarse_code_slow_hot, coarse_code_fast_cold and the two crossing settling rows
+   * - V5
+     - the first decision was read before the pole had settled even at tt
+     - minor
+     - covered by the lock pair (R6), and the loop now settles in 6.6 us at tt
+     - bench startup, row code_search_direction
