@@ -1,6 +1,7 @@
 """Loop and noise benches: the coarse code is found in the operating point, then .ac and .noise run on stand-ins."""
 import os
 import re
+import resource
 import subprocess
 import sys
 from pathlib import Path
@@ -330,6 +331,11 @@ def main(argv):
         return 2
     for name, value in benches[argv[1]](environment()).items():
         print(f"{name} = {value:.6g}")
+
+    # CPU TIME
+    # The ngspice runs are children of this process, reaped by subprocess.run.
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    print(f"cpu_s = {usage.ru_utime + usage.ru_stime:.2f}")
     return 0
 
 

@@ -146,5 +146,6 @@ echo "ready_low_at_stop = $&ready_low_at_stop"
 echo "code_wrong = $&code_wrong"
 echo "detector_ua = $&detector_ua"
 rusage all
+echo `sh $ROOT/bench/fixture/cputime.sh`
 .endc
 .end

@@ -87,5 +87,6 @@ tran 2n 6u 0 2n
 meas tran less_peak max v(less) from=2u to=6u
 let ripple_trips = ($more_peak gt $half) + (less_peak gt $half)
 echo "ripple_trips = $&ripple_trips"
+echo `sh $ROOT/bench/fixture/cputime.sh`
 .endc
 .end

@@ -63,5 +63,6 @@ let ugf_khz = ugf_hz/1000
 echo "gain_db = $&gain_db"
 echo "ugf_khz = $&ugf_khz"
 echo "pm_deg = $&pm_deg"
+echo `sh $ROOT/bench/fixture/cputime.sh`
 .endc
 .end

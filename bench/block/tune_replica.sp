@@ -58,5 +58,6 @@ echo "r_replica_kohm = $&r_replica_kohm"
 echo "tap_s_mv = $&tap_s_mv"
 echo "leak_pct = $&leak_pct"
 echo "replica_error_pct = $&replica_error_pct"
+echo `sh $ROOT/bench/fixture/cputime.sh`
 .endc
 .end

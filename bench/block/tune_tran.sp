@@ -143,5 +143,6 @@ echo "vtune_ripple_mv = $&vtune_ripple_mv"
 echo "gate_ripple_mv = $&gate_ripple_mv"
 echo "fcr_shift = $&fcr_shift"
 echo "fcr_change_pct = $&fcr_change_pct"
+echo `sh $ROOT/bench/fixture/cputime.sh`
 .endc
 .end

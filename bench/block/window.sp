@@ -85,5 +85,6 @@ echo "dn_low_above = $&dn_low_above"
 echo "up_hyst_mv = $&up_hyst_mv"
 echo "dn_hyst_mv = $&dn_hyst_mv"
 echo "idd_ua = $&idd_ua"
+echo `sh $ROOT/bench/fixture/cputime.sh`
 .endc
 .end
