@@ -18,169 +18,157 @@ current), and saved 11 to 20% of the CPU time.
 How a run is timed
 ------------------
 
-Every transient deck ends with a line that reads the ngspice process's own
-CPU time (user and system, all threads, d_cosim included) from /proc through
-bench/fixture/cputime.sh, and its post prints it as the figure ``cpu_s``. The
-crossing benches take their child's CPU time from ``wait4``. ngspice's
-``rusage time`` is also in each log, but it gives the analysis's elapsed
-time, which ran 3 to 7% above the CPU time while other simulations shared
-the machine. The figures below are the CPU time of ``signoff sim`` with one
-run and one thread, read with /usr/bin/time, so they include about a second
-of the tool's own work.
+Every transient deck and every block deck that sign-off runs ends with a
+line that reads the ngspice process's own CPU time (user and system, all
+threads, d_cosim included) from /proc through bench/fixture/cputime.sh and
+logs it as "ngspice CPU time (seconds)"; the posts of the whole-IP benches
+print it as the figure ``cpu_s``, as do the crossing benches, which read it
+from the same line. The loop and noise benches, which are Python commands,
+print ``cpu_s`` from the CPU time of their ngspice children. ngspice's ``rusage time`` is also in each log, but it gives
+the analysis's elapsed time, which ran 3 to 7% above the CPU time while other
+simulations shared the machine.
 
-Single runs
------------
+Whole sign-off
+--------------
 
-All runs were made on the schematic, with the aggressor, on a shared 8-core
-machine with no more runs than cores.
+Measured in one ``.ci/run`` on a fresh clone of the repository with an empty
+HOME, on the 8-core machine shared with no other simulation, at the commit
+"Every bench that sign-off runs logs its ngspice CPU time". The whole
+``.ci/run`` took 16 min 46 s of wall time and 6,865 s of CPU time (user
+6,795 s, system 70 s, read with /usr/bin/time), 1.91 hours. ``signoff run
+signoff/sasir.toml`` itself took 1,003 s of wall time, under the 20 minutes
+that the whole run must keep on 8 cores. The CPU time of each bench below is
+the sum of the ``cpu_s`` figures of its runs (the ngspice CPU time where a
+run's post does not print one), read from the run's logs under
+build/signoff/sasir.
+
+All runs are on the schematic, with the aggressor on the shared rails.
 
 .. list-table::
    :header-rows: 1
 
    * - bench
      - simulated
-     - corner
-     - CPU time
-     - a simulated us
-   * - irr
-     - 22 us transient (windows open at 12 us)
-     - tt_1v20_27
-     - 161 s
-     - 7.3 s
-   * - irr
-     - 22 us transient
-     - ss_1v08_m40
-     - 190 s
-     - 8.6 s
-   * - irr
-     - 28 us transient (windows open at 18 us)
-     - ff_1v32_125
-     - 230 s
-     - 8.2 s
-   * - psrr
-     - 17 us transient (window opens at 12 us)
-     - tt_1v20_27, two mismatch samples
-     - 122 s each
-     - 7.1 s
-   * - startup
-     - 60 us transient
-     - tt_1v20_27
-     - 429 s
-     - 7.2 s
-   * - startup
-     - 60 us transient
-     - ss_1v08_m40
-     - 468 s
-     - 7.8 s
-   * - startup
-     - 60 us transient
-     - ff_1v32_125
-     - 467 s
-     - 7.8 s
-   * - clockstop (loop alone)
-     - 103 us transient, clock stopped from 28 to 48 us
-     - tt_1v20_27
-     - 418 s
-     - 4.1 s
-   * - cross_slow (loop alone)
-     - 60 us transient
-     - ss, 125 C, wcs, 1.08 V
-     - 278 s
-     - 4.6 s
-   * - cross_fast (loop alone)
-     - 60 us transient
-     - ff, -40 C, bcs, 1.32 V
-     - 277 s
-     - 4.6 s
-   * - tune
-     - two 40 us transients of the loop and the core, no logic
-     - tt_1v20_27
-     - 219 s
-     - 2.7 s
-   * - tune
-     - the same
-     - ff_1v32_125
-     - 200 s
-     - 2.5 s
-   * - replica, opamp, bias
-     - operating points, ac runs and a short transient
-     - tt_1v20_27
-     - 1.2 to 2.4 s each
-     -
-
-The loop alone costs 4.1 s a microsecond at tt_1v20_27 against 7.3 s for the
-whole IP, 0.56 times as much. The same run took up to 20% more CPU time while
-other simulations shared the machine (psrr 146 s against 122 s a run), so the
-figures are good to about that.
-
-Whole sign-off
---------------
-
-A whole sign-off makes 13 irr runs (three corners and ten mismatch samples at
-tt_1v20_27), 10 psrr runs (mismatch samples), 3 startup runs, one clockstop
-run, the two crossing runs, three runs each of the tune, replica, opamp,
-bias, loop and noise benches, and the planted fault's three loop runs.
-
-.. list-table::
-   :header-rows: 1
-
-   * - bench
      - runs
      - CPU time a run
      - CPU time
    * - irr
-     - 11 at tt_1v20_27, 1 at ss_1v08_m40, 1 at ff_1v32_125
-     - 161, 190 and 230 s
-     - 2,193 s
+     - 22 us transient at tt and ss (windows open at 12 us), 28 us at ff
+     - tt_1v20_27, ss_1v08_m40, ff_1v32_125 and ten mismatch samples at
+       tt_1v20_27
+     - 172.6 s at tt_1v20_27, 184.1 s at ss_1v08_m40, 231.1 s at
+       ff_1v32_125, 167 to 178 s a sample
+     - 2,309 s
    * - psrr
-     - 10
-     - 121 s
-     - 1,210 s
+     - 17 us transient (window opens at 12 us)
+     - ten mismatch samples at tt_1v20_27
+     - 123.3 to 133.4 s
+     - 1,301 s
    * - startup
-     - 3
-     - 429, 468 and 467 s
-     - 1,364 s
-   * - clockstop
-     - 1
-     - 418 s
-     - 418 s
-   * - cross_slow, cross_fast
-     - 2
-     - 278 s
-     - 555 s
+     - 60 us transient
+     - three corners
+     - 465.5, 485.3 and 499.4 s (tt, ss, ff)
+     - 1,450 s
+   * - clockstop (loop alone)
+     - 103 us transient, clock stopped from 28 to 48 us
+     - tt_1v20_27
+     - 443.2 s
+     - 443 s
+   * - cross_slow, cross_fast (loop alone)
+     - 60 us transients at ss, 125 C, wcs, 1.08 V and ff, -40 C, bcs,
+       1.32 V
+     - one each
+     - 297.6 and 290.4 s
+     - 588 s
    * - tune
-     - 3
-     - 219, 210 and 200 s (ss estimated)
-     - 629 s
-   * - replica, opamp, bias
-     - 9
-     - 1.2 to 2.4 s
-     - 16 s
-   * - loop, noise, and the fault's loop runs
-     - 9
-     - about 5 s (estimate for an operating point and ac runs)
-     - 45 s
-   * - total
+     - two 40 us transients of the loop and the core, no logic
+     - three corners
+     - 96.3, 103.2 and 91.1 s
+     - 291 s
+   * - clockphase
+     - sasir_scres with the logic, clk_ref stopped in each of four phases
+     - tt_1v20_27
+     - 177.5 s
+     - 177 s
+   * - lock
+     - sasir_lock's thresholds, dc sweeps
+     - three corners and ten samples
+     - 6.5 to 8.6 s
+     - 93 s
+   * - loop
+     - operating point and ac runs at every code
+     - three corners
+     - 16.5 to 25.3 s
+     - 67 s
+   * - planted fault opamp_compensation
+     - the loop bench on the patched copy
+     - three corners
+     - 14.7 to 22.8 s
+     - 60 s
+   * - noise
+     - operating point and noise runs
+     - three corners
+     - 6.8 to 10.9 s
+     - 28 s
+   * - opamp, window, bias, replica
+     - operating points, ac runs and short transients
+     - 33, 3, 3 and 3 runs
+     - 0.2 to 2.9 s
+     - 23 s
+   * - sum of the benches
+     -
+     - 
+     -
+     - 6,831 s
+   * - whole ``.ci/run`` (tests, build and the tool's own work included)
      -
      -
-     - 6,430 s (1.8 hours)
+     -
+     - 6,865 s (1.91 hours)
 
-The whole-IP benches (irr, psrr and startup) make up 74% of it. With
-segmented rppd strings, as the extracted core will have, a whole-IP
-microsecond costs 1.34 times as much. Applied to those benches and to the
-tune bench, which also simulates the core, the total becomes about
-8,270 s (2.3 hours), under the 3 hours that let CI land on a 2-core
-machine within its 120 minutes.
+One irr run at typical (tt_1v20_27) costs 172.6 s of CPU time and one psrr
+run at typical 123 to 133 s. An earlier whole ``.ci/run`` of the same
+benches, one commit before, took 5,940 s of CPU time and 14 min 50 s of wall
+time; the same runs vary by up to 15% with the load of the machine, so the
+figures are good to about that.
 
-Measured and estimated
-----------------------
+The whole-IP benches (irr, psrr and startup) make up 74% of the CPU time.
 
-The single runs in the first table were measured with the decks as they are
-now. The eleven irr runs at tt_1v20_27 (nominal and ten samples) took 1,773 s
-in one ``signoff sim`` with two runs at a time, and the ten psrr samples
-1,210 s. The tune bench was timed at tt_1v20_27 and ff_1v32_125, and its ss
-run is the mean of the two. The loop and noise benches and the planted fault
-were not timed. Their figure assumes an operating point and ac runs without
-a start-up transient, as finding R1 of the Design review asks. With the 30 us
-start-up transient that they run now, each of the nine runs would cost about
-220 s more. No whole ``signoff run`` has been timed with these benches.
+Segmented strings
+-----------------
+
+The drawn core will list its rppd strings segment by segment (8, 12 and 18
+segments of 2u by 22.94u), where the schematic simulates each string as one
+device. To measure what that costs, a copy of the three sasir_rtune cells
+with the segments written out was run in the irr bench at tt_1v20_27, once
+each way, alone on the machine, one run and one thread (``signoff sim
+signoff/sasir.toml irr --corner tt_1v20_27 --samples 0 -j 1``):
+
+.. list-table::
+   :header-rows: 1
+
+   * - strings
+     - rppd devices in the netlist
+     - CPU time
+     - irr_min_db
+     - irr_2m_db
+   * - one device a string (as committed)
+     - 12
+     - 134.1 s
+     - 45.954
+     - 49.387
+   * - segments written out
+     - 47
+     - 177.8 s
+     - 45.964
+     - 49.364
+
+Segmented strings cost 1.33 times as much a simulated microsecond and moved
+the irr figures by 0.01 and 0.02 dB. The same unsegmented run took 172.6 s
+inside the whole ``.ci/run``, 29% more than alone, because eight runs shared
+the eight cores there. Applied to the whole-IP benches and to the tune bench,
+which also simulates the core, the factor gives 6,865 + 0.33 x 5,351 =
+8,630 s (2.4 hours) for a whole ``.ci/run`` with segmented strings, still
+under the 3 hours that let CI land on a 2-core machine. Extraction adds
+parasitic capacitance and wire resistance to the core, which this estimate
+does not include; no extracted core exists yet.

@@ -17,29 +17,35 @@ SASIR is a 2 MHz low-IF image-reject polyphase filter for the 433 MHz receiver o
 
 ## Results
 
-All figures are from the schematic (no layout is drawn yet), simulated in ngspice with the kit's models, the real switched capacitor, the logic in d_cosim, the aggressor and the bond wires, from runs of `signoff sim signoff/sasir.toml BENCH`. Small-signal figures (loop, noise) use the averaged switched capacitor and the code found by a start-up transient, so they are estimates.
+All figures are from the schematic (no layout is drawn yet), simulated in ngspice with the kit's models, the real switched capacitor, the logic in d_cosim, the aggressor and the bond wires. They were printed by one `signoff run signoff/sasir.toml`, made by `.ci/run` on a fresh clone at the commit "Every bench that sign-off runs logs its ngspice CPU time". Small-signal figures (loop, noise) use the averaged switched capacitor at the operating point that a start-up transient reaches, so they are estimates. The clock-stop and crossing rows run on the loop alone (sasir_tune, sasir_scres, the window, the lock pair, the bias and the logic, with the core's gate load).
 
 | figure | limit | tt_1v20_27 | ss_1v08_m40 | ff_1v32_125 | bench |
 |---|---|---|---|---|---|
-| image rejection, lowest 1 to 3 MHz | 40 dB min | 45.97 dB | 45.92 dB | 45.99 dB | irr |
-| image rejection at 2 MHz | 47 dB (stretch) | 48.86 dB | 48.53 dB | 48.73 dB | irr |
-| image rejection at 2 MHz, worst of 10 mismatch samples | 34 dB min | 47.81 dB | | | irr |
-| image rejection, lowest 1 to 3 MHz, worst of 10 samples | | 45.26 dB | | | irr |
-| passband gain, lowest and highest | -6 to 0 dB | -2.23, -1.41 dB | -1.61, -0.85 dB | -2.88, -2.03 dB | irr |
-| passband ripple | 1.5 dB max | 0.82 dB | 0.76 dB | 0.84 dB | irr |
+| image rejection, lowest 1 to 3 MHz | 40 dB min | 45.95 dB | 45.70 dB | 45.44 dB | irr |
+| image rejection at 2 MHz | 47 dB (stretch) | 49.39 dB | 48.91 dB | 49.06 dB | irr |
+| image rejection at 2 MHz, worst of 10 mismatch samples | 34 dB min | 48.35 dB | | | irr |
+| image rejection, lowest 1 to 3 MHz, worst of 10 samples | | 44.98 dB | | | irr |
+| passband gain, lowest and highest | -6 to 0 dB | -2.23, -1.41 dB | -1.61, -0.85 dB | -3.07, -2.14 dB | irr |
+| passband ripple | 1.5 dB max | 0.83 dB | 0.76 dB | 0.93 dB | irr |
 | supply rejection at 2.2 MHz, worst of 10 samples | 40 dB min | 65.4 dB | | | psrr |
-| input-referred noise, 1 to 3 MHz | 150 uVrms max | 62 uVrms | 55 uVrms | 71 uVrms | noise |
-| loop phase margin, lower of A1 and A2 | 55 deg min | 76.7 deg | 76.8 deg | 72.6 deg | loop |
-| pole frequency within 1% of final | 50 us max | 10.3 us | 10.4 us | 24.1 us | startup |
+| input-referred noise, 1 to 3 MHz | 150 uVrms max | 62.1 uVrms | 55.2 uVrms | 72.0 uVrms | noise |
+| loop phase margin, lowest over the codes at which it regulates | 55 deg min | 67.4 deg | 70.7 deg | 67.3 deg | loop |
+| loop crossover, lowest and highest over those codes | 120 to 240 kHz | 179, 207 kHz | 189, 197 kHz | 158, 174 kHz | loop |
+| pole frequency within 1% of final after power-up | 50 us max | 6.60 us | 5.83 us | 6.86 us | startup |
 | bias start-up, within 5% | 10 us max | 1.42 us | 1.85 us | 1.21 us | startup |
-| supply current | 1.4 mA max | 0.757 mA | | | startup |
-| coarse code, ready time | | 2, 24.4 us | 2, 24.5 us | 1, 32.5 us | startup |
-| f C_sc R_rep of the loop alone | | 0.9986 | 1.0059 | 1.0007 | tune |
-| retune after a 20 us clock stop | 50 us max | 23.9 us | | | clockstop |
-| ss, 125 C, wcs, 1.08 V: code, settling | code 3, 50 us | 3, 30.6 us | | | cross_slow |
-| ff, -40 C, bcs, 1.32 V: code, settling | code 0, 50 us | 1, 10.8 us | | | cross_fast |
+| bias loop phase margin | 55 deg min | 79.3 deg | 79.5 deg | 81.4 deg | bias |
+| supply current | 1.4 mA max | 0.792 mA | | | startup |
+| coarse code, ready time | | 2, 24.4 us | 2, 24.5 us | 2, 24.5 us | startup |
+| coarse-code steps away from the final code | 0 | 0 | 0 | 0 | startup |
+| replica centre (A + M)/2 - S | 1 mV max | 0.13 mV | 0.09 mV | 0.95 mV | startup |
+| f C_sc R_rep of the loop alone | 0.989 to 1.011 | 0.9979 | 1.0082 | 0.9957 | tune |
+| op-amp output NMOS margin at 0.12 V out | 0 mV min | -10.9 mV (missed) | +16.4 mV | -54.4 mV (missed) | opamp |
+| retune after a 20 us clock stop (loop alone) | 50 us max | 10.06 us | | | clockstop |
+| ready low after clk_ref stops, worst of four phases | 1.5 us max | 0.72 us | | | clockphase |
+| ss, 125 C, wcs, 1.08 V (loop alone): code, settling | code 3, 50 us | 3, 17.0 us | | | cross_slow |
+| ff, -40 C, bcs, 1.32 V (loop alone): code, settling | code 1, 50 us | 1, 10.0 us | | | cross_fast |
 
-The rows still missed (replica curvature, the op-amp's output at 0.12 V, the final code at the fast cold crossing) and the parts not built yet are listed in signoff/pending.
+Ten seeds of the loop alone at tt_1v20_27 (`make spread`) give f C_sc R_rep with mean 0.9982, sigma 0.22% and range 0.9946 to 1.0019. `make crossings` runs every crossing of the specification's ranges; its results, failures too, are in the project's note "Crossings and the loop alone". The rows still missed (the op-amp's output at 0.12 V, and at the crossings the summing pairs' tail, the replica's centring and the op-amp's output) and the parts not built yet are listed in signoff/pending.
 
 ## Ports
 
@@ -51,7 +57,7 @@ The rows still missed (replica curvature, the op-amp's output at 0.12 V, the fin
 | out_p, out_n | analog out | differential output, into 1 pF on each side in the benches |
 | clk_ref | digital in | 32 MHz reference clock |
 | en | digital in | high enables the IP; low resets the logic and powers down the bias |
-| ready | digital out | high once the coarse code has held for 768 reference cycles; low while en or the clock is missing |
+| ready | digital out | high once the coarse code has held for 768 reference cycles and the loop is in lock (A within a few mV of H for 32 cycles); low while en or the clock is missing |
 
 ## Using it
 
@@ -72,6 +78,8 @@ Other targets:
 | `make budget` | the image-rejection budget: per-stage gain and phase error from the chain matrix, random element errors, the tuning loop's random and systematic parts, the rppd-only RC over passive corners and temperature, and the switched-capacitor charge-sharing term |
 | `make rtl` | compiles rtl/sasir_ctrl.sv for d_cosim |
 | `make bench BENCH=irr CORNER=tt_1v20_27` | one bench at one corner, no mismatch samples |
+| `make crossings` | each block's shortest bench once at every crossing of the specification's ranges, and the whole-IP irr and start-up where the code reaches 3 |
+| `make spread` | f C_sc R_rep of the loop alone over ten fixed seeds at tt_1v20_27 |
 
 CI runs `.ci/run`, which checks the tools, runs `make test`, runs `signoff run` whole on each configuration in signoff/ and prints signoff/pending.
 
@@ -79,14 +87,16 @@ CI runs `.ci/run`, which checks the tools, runs `make test`, runs `signoff run` 
 
 | folder | holds |
 |---|---|
-| spice/ | one hand-written subcircuit a file: sasir_follower, sasir_rtune1 to 3 (one tunable resistor a stage), sasir_ppf, sasir_sum, sasir_opamp, sasir_scres, sasir_window, sasir_tune, sasir_bias, sasir_ctrl (the d_cosim wrapper of the logic), sasir_top |
+| spice/ | one hand-written subcircuit a file: sasir_follower, sasir_rtune1 to 3 (one tunable resistor a stage), sasir_ppf, sasir_sum, sasir_opamp (A2 and the reference amplifier), sasir_loopamp (A1, with its code-switched bias), sasir_scres, sasir_window, sasir_lock (the lock pair), sasir_tune, sasir_bias, sasir_ctrl (the d_cosim wrapper of the logic), sasir_top |
 | rtl/ | sasir_ctrl.sv, the control logic |
-| bench/ | the whole-IP benches (irr, psrr, startup, clockstop), block benches under bench/block/, and the shared source, clock, rails, aggressor and small-signal stand-ins under bench/fixture/ |
-| sasir/ | Python: kit set-up, gm/ID tables, chain matrix, budget, measurements, the loop, noise and crossing benches |
+| bench/ | the whole-IP benches (irr, psrr, startup), the loop-alone benches (tuning, clockstop), block benches under bench/block/ (bias, clockphase, follower, lock, opamp, ppf_ac, sum, tune_replica, tune_tran, window), and the shared source, clock, rails, aggressor, schedule and small-signal stand-ins under bench/fixture/ |
+| sasir/ | Python: kit set-up, gm/ID tables, chain matrix, budget, measurements and posts, the loop and noise benches (smallsignal), the bias loop's margin (biasloop), the code search's decisions (codes), the crossing and spread sweeps (crossing, spread) |
 | tests/ | pytest, tests/cases/ for inputs written here, tests/faults/ for planted faults |
-| doc/ | design review, design notes, bench times |
+| doc/ | the project's notes "Design review", "Design notes", "Bench times" and "Crossings and the loop alone" |
 | signoff/ | the configuration, the copy of the locked limits, and the list of open items |
+
+A whole `.ci/run` took 16 min 46 s of wall time on 8 cores and 1.91 hours of CPU time; the time of each bench is in "Bench times".
 
 ## Status
 
-This is the first cut of the whole circuit, simulated as schematics. The core is not drawn yet, the Python model, the logic's own testbench and flow and the datasheet are not built yet, and the rows still missed are listed with their best figures in signoff/pending. doc/design_review.rst keeps the review of the plan and doc/design_notes.rst the design failures met so far.
+The whole circuit is simulated as schematics. Every locked transistor row is met at the three sign-off corners except the op-amp's output margin at 0.12 V, and the coarse-code search steps only with the lock pair's consent. The core is not drawn yet, the Python model, the logic's own testbench and flow and the datasheet are not built yet, and the rows still missed are listed with their best figures in signoff/pending. The "Design review" note keeps the review of the plan with the run that covers each finding, and "Design notes" the design failures met so far.
