@@ -252,6 +252,108 @@ What the sweep shows:
 - The core's ac bench holds its buses at 0.824 V with code 2, so its figures
   at the crossings (24.9 to 43.1 dB) are not tuned figures and judge nothing.
 
+The loop at every code
+----------------------
+
+The loop bench (``signoff run signoff/sasir.toml``, run in ``.ci/run`` on a
+fresh clone at the commit "Every bench that sign-off runs logs its ngspice
+CPU time"; schematic, averaged switched capacitor) holds each code in turn
+at each sign-off corner, finds the operating point, and breaks A1's and A2's
+loops with a Tian probe. At a code where A1's output sits within 100 mV of
+a rail, or A stays 3 mV or more from H, the loop does not regulate: A1 is
+saturated there and its margin and crossover mean nothing, so they are not
+measured. The rows loop_phase_margin, loop_crossover_low and
+loop_crossover_high take the codes at which the loop regulates.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - code
+     - vtune
+     - A - H
+     - A1: crossover, margin
+     - A2: crossover, margin
+   * - tt_1v20_27
+     - 0
+     - 1.199 V
+     - +10.527 mV
+     - not regulating
+     - 511 kHz, 81.3 deg
+   * - tt_1v20_27
+     - 1
+     - 1.038 V
+     - +0.004 mV
+     - 179 kHz, 78.2 deg
+     - 531 kHz, 81.1 deg
+   * - tt_1v20_27
+     - 2
+     - 0.821 V
+     - +0.018 mV
+     - 202 kHz, 72.9 deg
+     - 556 kHz, 80.3 deg
+   * - tt_1v20_27
+     - 3
+     - 0.707 V
+     - +0.035 mV
+     - 207 kHz, 67.4 deg
+     - 588 kHz, 78.5 deg
+   * - ss_1v08_m40
+     - 0
+     - 1.080 V
+     - +22.128 mV
+     - not regulating
+     - 672 kHz, 87.8 deg
+   * - ss_1v08_m40
+     - 1
+     - 1.079 V
+     - +1.151 mV
+     - not regulating
+     - 689 kHz, 88.6 deg
+   * - ss_1v08_m40
+     - 2
+     - 0.872 V
+     - +0.060 mV
+     - 189 kHz, 76.7 deg
+     - 742 kHz, 85.9 deg
+   * - ss_1v08_m40
+     - 3
+     - 0.757 V
+     - +0.066 mV
+     - 197 kHz, 70.7 deg
+     - 792 kHz, 83.2 deg
+   * - ff_1v32_125
+     - 0
+     - 1.258 V
+     - +1.595 mV
+     - not regulating
+     - 361 kHz, 72.7 deg
+   * - ff_1v32_125
+     - 1
+     - 0.929 V
+     - -0.139 mV
+     - 174 kHz, 73.8 deg
+     - 374 kHz, 72.0 deg
+   * - ff_1v32_125
+     - 2
+     - 0.739 V
+     - -0.079 mV
+     - 162 kHz, 71.1 deg
+     - 382 kHz, 71.7 deg
+   * - ff_1v32_125
+     - 3
+     - 0.632 V
+     - -0.072 mV
+     - 158 kHz, 67.3 deg
+     - 394 kHz, 70.8 deg
+
+A1's crossover stays within 158 and 207 kHz over every code at which the
+loop regulates, at all three corners (a factor of 1.31), and its lowest
+margin is 67.3 deg at ff_1v32_125, code 3. Code 0 regulates at none of the
+three corners, and code 1 not at ss_1v08_m40. At those codes vtune sits at
+its upper rail, so the window asks for more conductance and the search steps
+up; none of them is a final code at these corners.
+
 Mismatch spread of the loop
 ---------------------------
 
