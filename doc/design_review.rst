@@ -180,7 +180,7 @@ plan went to revision 3.
    * - V4
      - moving the clock-stop and crossing benches out of CI would drop rows that are met
      - serious
-     - they stay in CI on the loop alone (bench/fixture/loop_alone.spice), at 0.56 times the whole IP's cost a microsecond
+     - they stay in CI on the loop alone (bench/fixture/loop_alone.spice), at 0.55 times the whole IP's cost a microsecond (Bench times)
      - rows clock_stop_clears_ready, clock_stop_retune, coarse_code_slow_hot, coarse_code_fast_cold and the two crossing settling rows
    * - V5
      - the first decision was read before the pole had settled even at tt

@@ -24,15 +24,16 @@ threads, d_cosim included) from /proc through bench/fixture/cputime.sh and
 logs it as "ngspice CPU time (seconds)"; the posts of the whole-IP benches
 print it as the figure ``cpu_s``, as do the crossing benches, which read it
 from the same line. The loop and noise benches, which are Python commands,
-print ``cpu_s`` from the CPU time of their ngspice children. ngspice's ``rusage time`` is also in each log, but it gives
-the analysis's elapsed time, which ran 3 to 7% above the CPU time while other
-simulations shared the machine.
+print ``cpu_s`` from the CPU time of their ngspice children. ngspice's
+``rusage time`` is also in each log, but it gives the analysis's elapsed
+time, which ran 3 to 7% above the CPU time while other simulations shared
+the machine.
 
 Whole sign-off
 --------------
 
 Measured in one ``.ci/run`` on a fresh clone of the repository with an empty
-HOME, on the 8-core machine shared with no other simulation, at the commit
+HOME, on the 8-core machine, at the commit
 "Every bench that sign-off runs logs its ngspice CPU time". The whole
 ``.ci/run`` took 16 min 46 s of wall time and 6,865 s of CPU time (user
 6,795 s, system 70 s, read with /usr/bin/time), 1.91 hours. ``signoff run
@@ -91,7 +92,8 @@ All runs are on the schematic, with the aggressor on the shared rails.
      - 177.5 s
      - 177 s
    * - lock
-     - sasir_lock's thresholds, dc sweeps
+     - sasir_lock's thresholds from dc sweeps, its response and ripple from
+       three short transients
      - three corners and ten samples
      - 6.5 to 8.6 s
      - 93 s
@@ -117,7 +119,7 @@ All runs are on the schematic, with the aggressor on the shared rails.
      - 23 s
    * - sum of the benches
      -
-     - 
+     -
      -
      - 6,831 s
    * - whole ``.ci/run`` (tests, build and the tool's own work included)
@@ -133,6 +135,9 @@ time; the same runs vary by up to 15% with the load of the machine, so the
 figures are good to about that.
 
 The whole-IP benches (irr, psrr and startup) make up 74% of the CPU time.
+In the same run the loop alone cost 4.30 s a simulated microsecond
+(clockstop, 443.2 s for 103 us) against 7.85 s for the whole IP (irr at
+tt_1v20_27, 172.6 s for 22 us), 0.55 times as much.
 
 Segmented strings
 -----------------

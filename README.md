@@ -95,7 +95,7 @@ CI runs `.ci/run`, which checks the tools, runs `make test`, runs `signoff run` 
 | doc/ | the project's notes "Design review", "Design notes", "Bench times" and "Crossings and the loop alone" |
 | signoff/ | the configuration, the copy of the locked limits, and the list of open items |
 
-A whole `.ci/run` took 16 min 46 s of wall time on 8 cores and 1.91 hours of CPU time; the time of each bench is in "Bench times".
+The whole `.ci/run` at that commit took 16 min 46 s of wall time on 8 cores and 1.91 hours of CPU time; the time of each bench is in "Bench times".
 
 ## Status
 
