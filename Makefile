@@ -2,9 +2,9 @@ PYTHON ?= python3
 CORNER ?= tt_1v20_27
 BUILD := build
 
-.PHONY: all deps rtl tables budget test signoff bench crossings spread clean
+.PHONY: all deps rtl layout extracted picture tables budget test signoff bench crossings spread clean
 
-all: rtl
+all: rtl layout extracted
 
 # SET-UP
 deps: $(BUILD)/deps.stamp
@@ -21,6 +21,27 @@ $(BUILD)/rtl/sasir_ctrl.vvp: rtl/sasir_ctrl.sv
 	mkdir -p $(dir $@)
 	iverilog -g2012 -o $@ $<
 
+# CORE LAYOUT
+layout: $(BUILD)/layout/sasir_ppf.gds
+
+# The kit's LU.b and wide-metal spacing rules, measured by our own script.
+$(BUILD)/layout/sasir_ppf.gds: layout/sasir_ppf.py layout/rtune.py layout/kit.py sasir/kitrules.py $(BUILD)/deps.stamp
+	$(PYTHON) layout/sasir_ppf.py --out $@.new
+	$(PYTHON) -m sasir.kitrules $@.new --cell sasir_ppf --strict
+	mv $@.new $@
+
+# The netlist that every bench simulates: Magic's extraction with the rppd
+# bodies' floating nets tied to vss and the MOS fingers joined.
+extracted: $(BUILD)/extracted/sasir_ppf.joined.spice
+
+$(BUILD)/extracted/sasir_ppf.joined.spice: $(BUILD)/layout/sasir_ppf.gds sasir/extraction.py
+	signoff extract signoff/sasir_core.toml sasir_ppf
+	$(PYTHON) -m sasir.extraction $(BUILD)/extracted/sasir_ppf.spice $@
+
+# the committed picture of the core
+picture: $(BUILD)/deps.stamp
+	$(PYTHON) layout/sasir_ppf.py --out $(BUILD)/layout/sasir_ppf.gds --png doc/layout.png
+
 # DESIGN AIDS
 tables: deps
 	$(PYTHON) -m sasir.tables --corner $(CORNER)
@@ -32,11 +53,12 @@ budget: deps
 test: deps rtl
 	$(PYTHON) -m pytest -q tests
 
-signoff: deps rtl
+signoff: deps rtl extracted
+	signoff run signoff/sasir_core.toml
 	signoff run signoff/sasir.toml
 
 # one bench at one corner while designing: make bench BENCH=startup CORNER=tt_1v20_27
-bench: deps rtl
+bench: deps rtl extracted
 	signoff sim signoff/sasir.toml $(BENCH) --corner $(CORNER) --samples 0
 
 # SWEEPS OUTSIDE CI

@@ -179,3 +179,19 @@ A fast cold crossing that needs code 1, not 0
 - Cause: the expectation came from the plan's square-law headroom estimate. Operating points of the loop at every code and crossing (python3 -m sasir.codes) put code 1 there at vtune 0.730 V, 171 mV of triode overdrive and 54 mV above the lower threshold. No crossing needs code 0. Raising the lower threshold by the 54 mV that code 0 would need makes ss, -40 C, bcs, 1.08 V cycle between codes 0 and 1, so the window was left as it is.
 - Fix: the row holds the code that the operating points give, code 1, as the plan's headroom table asks (its estimates are replaced by the tables at the same corners).
 - Run: python3 -m sasir.codes at the 16 crossings and tt_1v20_27, and a loop-alone transient at ff_1v32_m40 with bcs passives (step from 2 to 1 at 8.44 us, final code 1).
+
+Capacitor units closer than TopMetal1 allows
+--------------------------------------------
+
+- Symptom: the first drawn core failed TM1.b (1.64 um) eight times, between the two units of each stage-1 capacitor.
+- Cause: the kit's cmim PCell of 55.355 um draws its TopMetal1 0.04 um beyond the MIM, while the 32.41 um one keeps it 0.455 um inside, so units abutted on Metal5 left their top plates 1.12 um apart.
+- Fix: the unit pitch is the larger of the Metal5 width and the TopMetal1 width plus 1.7 um, and a Metal5 plate spans the units so that the bottom plates stay one piece.
+- Run: signoff run on a scratch configuration of the core, --only drc, with stand-in resistor cells.
+
+Floating rppd bodies in the extracted core
+------------------------------------------
+
+- Symptom: 6 us of the irr deck at tt_1v20_27 took 397 s of CPU with Magic's extracted core against 58 s with the segmented schematic, and the matrix factor time rose from 1.7 s to 50 s for 1.5 us at the same number of time points.
+- Cause: Magic leaves the body of every rppd segment, dummies too, on a net of its own (176 nets), held to ground only by a 1e15 ohm resistor, 6 to 8 fF to the substrate and sub-femtofarad couplings to its neighbours and the Metal4 lines above. Joining the core's 416 extracted fingers into 96 devices saved only 20%.
+- Fix: make extracted ties those nets to vss and joins the fingers (sasir/extraction.py). A body net that carries 6 to 8 fF to the substrate is nearly a ground for its femtofarad couplings, so the real nets keep their load within a fraction of a femtofarad, and 2,946 of Magic's 4,014 fF of wiring stay (the body capacitances, already cut off by the floating net, go). The whole-IP benches simulate that netlist, and 1.5 us took 11.6 s. The core's own row is judged on Magic's netlist as it is.
+- Run: the irr deck of signoff sim signoff/sasir.toml irr --corner tt_1v20_27, copied and cut to 6 us and 1.5 us with rusage all, once for each netlist.

@@ -7,7 +7,8 @@ reading it and computing its figures from the plan's equations, with no
 simulation. A second reading of the plan added three more cases (C1 to C3 below). The table
 keeps each fault that held, its severity, what was done about it and the test
 or run that covers it. Runs named ``signoff sim ... BENCH`` are benches of
-signoff/sasir.toml, simulated on the schematic.
+signoff/sasir.toml. Since the core was drawn they simulate its extracted netlist
+with every other block as a schematic.
 
 .. list-table::
    :header-rows: 1
@@ -135,12 +136,12 @@ plan went to revision 3.
    * - R3
      - rppd strings simulated as one device are 1.02% longer than the drawn segments, and LVS compares within 1%
      - serious
-     - the drawn cells will list their segments as drawn
-     - not built yet (core layout pending)
+     - sasir_rtune1 to sasir_rtune3 list their 8, 12 and 18 segments as drawn (w=2u l=22.94u each), and the end dummies, tied to vss at both heads, are left out of the schematic
+     - the lvs check of signoff run signoff/sasir_core.toml on the drawn core; the planted fault layout_short_string (one segment short in the last stage) fails it
    * - R4
      - no wire load on the gate buses, vtune, the CM sense and the follower outputs
      - minor
-     - estimated Metal2 loads at 0.12 fF/um (100 fF on each bus across the core, 18 fF on each bus route, 15 fF on vtune and on the sense node, 36 fF on each follower output)
+     - estimated Metal2 loads at 0.12 fF/um (18 fF on each bus route, 15 fF on vtune and on the sense node, 36 fF on each follower output); across the core the buses now carry their extracted wiring (377 to 511 fF), and the loop-alone fixture the same, lumped to vss
      - bench loop (margins and gate-filter pole with the loads)
    * - R5
      - the self-biased reference's stability was shown only by a transient
@@ -187,3 +188,8 @@ plan went to revision 3.
      - minor
      - covered by the lock pair (R6), and the loop now settles in 6.6 us at tt
      - bench startup, row code_search_direction
+   * - V6
+     - the draft row of the core alone put the gate voltage "where the tuning loop puts it", which the core's own bench cannot reproduce without the loop, and the loop leaves R3 0.2 to 0.7% from 1/(f C_sc) through the replica's curvature
+     - minor
+     - the core's bench (bench/core.sp) bisects vtune at code 2 until the image notch of the last stage lies at 2.77 MHz, drives the core through the followers' output resistance and loads it with the summing pair's input capacitance
+     - row core_image_rejection of signoff/sasir_core.toml at three corners on the extracted core

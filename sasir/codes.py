@@ -7,7 +7,6 @@ from pathlib import Path
 
 from sasir import kit, smallsignal
 
-LEAVES = kit.leaf_cells()
 CODES = (0, 1, 2, 3)
 START_CODE = 2
 PASSIVES_AGAINST = {"ss": "bcs", "ff": "wcs"}
@@ -87,7 +86,7 @@ def run_point(name, code, folder):
     header = folder / "header.spice"
     header.write_text(kit.header(name))
     netlist = folder / "cells.spice"
-    netlist.write_text("".join(smallsignal.cell_text(leaf) for leaf in LEAVES))
+    netlist.write_text("".join(schematic.read_text() for schematic in kit.leaf_schematics()))
     kit.spiceinit(folder)
     env = {"header": str(header), "netlist": str(netlist), "dir": str(folder)}
     log = smallsignal.simulate(smallsignal.small_signal_deck(env, code, PROBES), folder, "op")

@@ -79,7 +79,7 @@ def leaf_netlist(folder):
     if netlist:
         return netlist
     path = Path(folder, "leaf_cells.spice")
-    path.write_text("".join((ROOT / "spice" / f"{name}.spice").read_text() for name in LEAVES))
+    path.write_text("".join(schematic.read_text() for schematic in kit.leaf_schematics()))
     return str(path)
 
 

@@ -43,6 +43,17 @@ def leaf_cells(config=ROOT / "signoff/sasir.toml"):
     return cells
 
 
+def leaf_schematics(config=ROOT / "signoff/sasir.toml"):
+    """The schematic files of those cells, a drawn cell's subcircuits with it."""
+    with open(config, "rb") as handle:
+        cells = tomllib.load(handle).get("cell", [])
+    files = []
+    for cell in cells:
+        schematic = cell["schematic"]
+        files += [schematic] if isinstance(schematic, str) else schematic
+    return [ROOT / name for name in files]
+
+
 def pdk_root():
     root = os.environ.get("PDK_ROOT")
     if not root or not Path(root, KIT).is_dir():

@@ -32,24 +32,4 @@ xc3ip oip s2qp cap_cmim w=32.41u l=32.41u  ; 1.58 pF, pole 2.78 MHz with the tri
 xc3qp oqp s2in cap_cmim w=32.41u l=32.41u  ; 1.58 pF, pole 2.78 MHz with the triode gate load
 xc3in oin s2qn cap_cmim w=32.41u l=32.41u  ; 1.58 pF, pole 2.78 MHz with the triode gate load
 xc3qn oqn s2ip cap_cmim w=32.41u l=32.41u  ; 1.58 pF, pole 2.78 MHz with the triode gate load
-
-* WIRE LOADS, ESTIMATED
-cw1ip s1ip vss 5f  ; estimate, stage 1 to 2 trace
-cw1qp s1qp vss 5f  ; estimate, stage 1 to 2 trace
-cw1in s1in vss 5f  ; estimate, stage 1 to 2 trace
-cw1qn s1qn vss 5f  ; estimate, stage 1 to 2 trace
-cw2ip s2ip vss 5f  ; estimate, stage 2 to 3 trace
-cw2qp s2qp vss 5f  ; estimate, stage 2 to 3 trace
-cw2in s2in vss 5f  ; estimate, stage 2 to 3 trace
-cw2qn s2qn vss 5f  ; estimate, stage 2 to 3 trace
-cw3ip oip vss 5f  ; estimate, output trace
-cw3qp oqp vss 5f  ; estimate, output trace
-cw3in oin vss 5f  ; estimate, output trace
-cw3qn oqn vss 5f  ; estimate, output trace
-* The gate buses run about 800 um of Metal2 past every tunable resistor,
-* at 0.12 fF/um (0.5 um line, area, fringe and one neighbour).
-cwg0 g0 vss 100f  ; estimate, gate bus across the core
-cwg1 g1 vss 100f  ; estimate, gate bus across the core
-cwg2 g2 vss 100f  ; estimate, gate bus across the core
-cwg3 g3 vss 100f  ; estimate, gate bus across the core
 .ends sasir_ppf

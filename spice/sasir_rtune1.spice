@@ -10,9 +10,16 @@ xm20 a g2 t21 vss sg13_lv_nmos w=1.02u l=4u ng=6 as=0.2448p ad=0.1938p ps=4.24u 
 xm21 t21 g2 b vss sg13_lv_nmos w=1.02u l=4u ng=6 as=0.2448p ad=0.1938p ps=4.24u pd=3.3u  ; 2 units, 0.17u fingers as in every stage
 xm30 a g3 t31 vss sg13_lv_nmos w=2.04u l=4u ng=12 as=0.4386p ad=0.3876p ps=7.54u pd=6.6u  ; 4 units, 0.17u fingers as in every stage
 xm31 t31 g3 b vss sg13_lv_nmos w=2.04u l=4u ng=12 as=0.4386p ad=0.3876p ps=7.54u pd=6.6u  ; 4 units, 0.17u fingers as in every stage
-* RPPD STRING
-* The 8 segments of 3.0 kohm (2u by 22.94u) simulate as one device whose length
-* adds 0.268u for each joint's contacts. It matches the string within 0.01% and
-* loads ngspice far less. LVS merges the drawn segments in series.
-xr a b vss rppd w=2u l=185.40u  ; 8 segments, 24 kohm, 1.5 times the tuned target
+* RPPD STRING, 8 SEGMENTS IN SERIES
+* Every segment is listed as drawn, because LVS adds series lengths and compares
+* within 1%, and one merged device with the joints' contacts came out 1.02% long.
+* The shorted dummies at the string's ends are left out.
+xr1 a s1 vss rppd w=2u l=22.94u  ; 3.0 kohm each, 24 kohm in all, 1.5 times the tuned target
+xr2 s1 s2 vss rppd w=2u l=22.94u
+xr3 s2 s3 vss rppd w=2u l=22.94u
+xr4 s3 s4 vss rppd w=2u l=22.94u
+xr5 s4 s5 vss rppd w=2u l=22.94u
+xr6 s5 s6 vss rppd w=2u l=22.94u
+xr7 s6 s7 vss rppd w=2u l=22.94u
+xr8 s7 b vss rppd w=2u l=22.94u
 .ends sasir_rtune1

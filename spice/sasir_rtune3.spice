@@ -14,9 +14,26 @@ xm22 t22 g2 b vss sg13_lv_nmos w=0.68u l=4u ng=4 as=0.1802p ad=0.1292p ps=3.14u 
 xm30 a g3 t31 vss sg13_lv_nmos w=1.36u l=4u ng=8 as=0.3094p ad=0.2584p ps=5.34u pd=4.4u  ; 4 units, 0.17u fingers as in every stage
 xm31 t31 g3 t32 vss sg13_lv_nmos w=1.36u l=4u ng=8 as=0.3094p ad=0.2584p ps=5.34u pd=4.4u  ; 4 units, 0.17u fingers as in every stage
 xm32 t32 g3 b vss sg13_lv_nmos w=1.36u l=4u ng=8 as=0.3094p ad=0.2584p ps=5.34u pd=4.4u  ; 4 units, 0.17u fingers as in every stage
-* RPPD STRING
-* The 18 segments of 3.0 kohm (2u by 22.94u) simulate as one device whose length
-* adds 0.268u for each joint's contacts. It matches the string within 0.01% and
-* loads ngspice far less. LVS merges the drawn segments in series.
-xr a b vss rppd w=2u l=417.48u  ; 18 segments, 54 kohm, 1.5 times the tuned target
+* RPPD STRING, 18 SEGMENTS IN SERIES
+* Every segment is listed as drawn, because LVS adds series lengths and compares
+* within 1%, and one merged device with the joints' contacts came out 1.02% long.
+* The shorted dummies at the string's ends are left out.
+xr1 a s1 vss rppd w=2u l=22.94u  ; 3.0 kohm each, 54 kohm in all, 1.5 times the tuned target
+xr2 s1 s2 vss rppd w=2u l=22.94u
+xr3 s2 s3 vss rppd w=2u l=22.94u
+xr4 s3 s4 vss rppd w=2u l=22.94u
+xr5 s4 s5 vss rppd w=2u l=22.94u
+xr6 s5 s6 vss rppd w=2u l=22.94u
+xr7 s6 s7 vss rppd w=2u l=22.94u
+xr8 s7 s8 vss rppd w=2u l=22.94u
+xr9 s8 s9 vss rppd w=2u l=22.94u
+xr10 s9 s10 vss rppd w=2u l=22.94u
+xr11 s10 s11 vss rppd w=2u l=22.94u
+xr12 s11 s12 vss rppd w=2u l=22.94u
+xr13 s12 s13 vss rppd w=2u l=22.94u
+xr14 s13 s14 vss rppd w=2u l=22.94u
+xr15 s14 s15 vss rppd w=2u l=22.94u
+xr16 s15 s16 vss rppd w=2u l=22.94u
+xr17 s16 s17 vss rppd w=2u l=22.94u
+xr18 s17 b vss rppd w=2u l=22.94u
 .ends sasir_rtune3
