@@ -33,17 +33,23 @@ Whole sign-off
 --------------
 
 Measured in one ``.ci/run`` on a fresh clone of the repository with an empty
-HOME, on the 8-core machine, at the commit
-"Every bench that sign-off runs logs its ngspice CPU time". The whole
-``.ci/run`` took 16 min 46 s of wall time and 6,865 s of CPU time (user
-6,795 s, system 70 s, read with /usr/bin/time), 1.91 hours. ``signoff run
-signoff/sasir.toml`` itself took 1,003 s of wall time, under the 20 minutes
-that the whole run must keep on 8 cores. The CPU time of each bench below is
-the sum of the ``cpu_s`` figures of its runs (the ngspice CPU time where a
-run's post does not print one), read from the run's logs under
-build/signoff/sasir.
+HOME, on the 8-core machine, at the commit "The core drawn and extracted".
+The whole ``.ci/run`` took 22 min 18 s of wall time. ``signoff run
+signoff/sasir.toml`` took 1,251 s of wall time and ``signoff run
+signoff/sasir_core.toml`` 80 s, so the run keeps CI's 30-minute aim on 8
+cores but no longer the 20 minutes that the review of the plan set (finding
+10). The CPU time of each bench below is the sum of the ``cpu_s`` figures of
+its runs (the ngspice CPU time where a run's post does not print one), read
+from the run's logs under build/signoff/sasir and build/signoff/sasir_core.
 
-All runs are on the schematic, with the aggressor on the shared rails.
+The benches' own logs add up to 8,754 s (2.43 hours). /usr/bin/time read only
+8,303 s for the whole ``.ci/run`` (user 8,220 s, system 84 s), less than the
+benches' sum, so it misses some of the processes that the tool starts; we
+hold the larger figure to the 3 hours that let CI land on a 2-core machine.
+
+The whole-IP benches, the tune bench and the core's own bench simulate the
+extracted core; the rest of the circuit is schematic. The aggressor runs on
+the shared rails.
 
 .. list-table::
    :header-rows: 1
@@ -57,61 +63,66 @@ All runs are on the schematic, with the aggressor on the shared rails.
      - 22 us transient at tt and ss (windows open at 12 us), 28 us at ff
      - tt_1v20_27, ss_1v08_m40, ff_1v32_125 and ten mismatch samples at
        tt_1v20_27
-     - 172.6 s at tt_1v20_27, 184.1 s at ss_1v08_m40, 231.1 s at
-       ff_1v32_125, 167 to 178 s a sample
-     - 2,309 s
+     - 219.6 s at tt_1v20_27, 228.3 s at ss_1v08_m40, 284.2 s at
+       ff_1v32_125, 203 to 220 s a sample
+     - 2,849 s
    * - psrr
      - 17 us transient (window opens at 12 us)
      - ten mismatch samples at tt_1v20_27
-     - 123.3 to 133.4 s
-     - 1,301 s
+     - 153.8 to 168.2 s
+     - 1,620 s
    * - startup
      - 60 us transient
      - three corners
-     - 465.5, 485.3 and 499.4 s (tt, ss, ff)
-     - 1,450 s
+     - 573.0, 578.7 and 609.9 s (tt, ss, ff)
+     - 1,762 s
    * - clockstop (loop alone)
      - 103 us transient, clock stopped from 28 to 48 us
      - tt_1v20_27
-     - 443.2 s
-     - 443 s
+     - 384.1 s
+     - 384 s
    * - cross_slow, cross_fast (loop alone)
      - 60 us transients at ss, 125 C, wcs, 1.08 V and ff, -40 C, bcs,
        1.32 V
      - one each
-     - 297.6 and 290.4 s
-     - 588 s
+     - 519.4 and 516.8 s
+     - 1,036 s
    * - tune
      - two 40 us transients of the loop and the core, no logic
      - three corners
-     - 96.3, 103.2 and 91.1 s
-     - 291 s
+     - 120.2, 123.4 and 113.5 s
+     - 357 s
+   * - core (signoff/sasir_core.toml)
+     - 17 ac sweeps of the extracted core, Magic's netlist as it is
+     - three corners
+     - 68.7, 68.0 and 70.5 s
+     - 207 s
    * - clockphase
      - sasir_scres with the logic, clk_ref stopped in each of four phases
      - tt_1v20_27
-     - 177.5 s
-     - 177 s
+     - 160.2 s
+     - 160 s
+   * - loop
+     - operating point and ac runs at every code
+     - three corners
+     - 32.1 to 42.2 s
+     - 115 s
+   * - planted fault opamp_compensation
+     - the loop bench on the patched copy
+     - three corners
+     - 37.4 to 38.9 s
+     - 115 s
    * - lock
      - sasir_lock's thresholds from dc sweeps, its response and ripple from
        three short transients
      - three corners and ten samples
-     - 6.5 to 8.6 s
-     - 93 s
-   * - loop
-     - operating point and ac runs at every code
-     - three corners
-     - 16.5 to 25.3 s
-     - 67 s
-   * - planted fault opamp_compensation
-     - the loop bench on the patched copy
-     - three corners
-     - 14.7 to 22.8 s
-     - 60 s
+     - 5.5 to 7.3 s
+     - 82 s
    * - noise
      - operating point and noise runs
      - three corners
-     - 6.8 to 10.9 s
-     - 28 s
+     - 11.1 to 18.2 s
+     - 45 s
    * - opamp, window, bias, replica
      - operating points, ac runs and short transients
      - 33, 3, 3 and 3 runs
@@ -121,28 +132,27 @@ All runs are on the schematic, with the aggressor on the shared rails.
      -
      -
      -
-     - 6,831 s
-   * - whole ``.ci/run`` (tests, build and the tool's own work included)
-     -
-     -
-     -
-     - 6,865 s (1.91 hours)
+     - 8,754 s (2.43 hours)
 
-One irr run at typical (tt_1v20_27) costs 172.6 s of CPU time and one psrr
-run at typical 123 to 133 s. An earlier whole ``.ci/run`` of the same
-benches, one commit before, took 5,940 s of CPU time and 14 min 50 s of wall
-time; the same runs vary by up to 15% with the load of the machine, so the
-figures are good to about that.
+The planted layout fault of signoff/sasir_core.toml runs no simulation (LVS
+catches it), and the layout, the rule script, the extraction and the tests
+took under a minute.
 
-The whole-IP benches (irr, psrr and startup) make up 74% of the CPU time.
-In the same run the loop alone cost 4.30 s a simulated microsecond
-(clockstop, 443.2 s for 103 us) against 7.85 s for the whole IP (irr at
-tt_1v20_27, 172.6 s for 22 us), 0.55 times as much.
+Against the last run on the schematic core (at the commit "Every bench that
+sign-off runs logs its ngspice CPU time", 6,831 s for the benches) the
+whole-IP benches cost 22 to 25% more, the loop and noise benches 60 to 70%
+more, and the two crossing runs of the loop alone 76% more, although the
+loop alone holds no core. The CPU time of a run rises with the load of the
+machine: one irr run at tt_1v20_27 took 171 s alone and 220 s inside this CI
+run, and cross_slow, with the core's extracted bus wiring on its gate load,
+252 s alone and 519 s inside it (298 s inside the earlier CI run). A single
+CI run's figures are therefore good to about 30% for the whole-IP benches and
+only to a factor of two for the loop-alone runs.
 
 Segmented strings
 -----------------
 
-The drawn core will list its rppd strings segment by segment (8, 12 and 18
+The drawn core lists its rppd strings segment by segment (8, 12 and 18
 segments of 2u by 22.94u), where the schematic simulates each string as one
 device. To measure what that costs, a copy of the three sasir_rtune cells
 with the segments written out was run in the irr bench at tt_1v20_27, once
@@ -157,7 +167,7 @@ signoff/sasir.toml irr --corner tt_1v20_27 --samples 0 -j 1``):
      - CPU time
      - irr_min_db
      - irr_2m_db
-   * - one device a string (as committed)
+   * - one device a string (the schematic before the core was drawn)
      - 12
      - 134.1 s
      - 45.954
@@ -175,5 +185,20 @@ the eight cores there. Applied to the whole-IP benches and to the tune bench,
 which also simulates the core, the factor gives 6,865 + 0.33 x 5,351 =
 8,630 s (2.4 hours) for a whole ``.ci/run`` with segmented strings, still
 under the 3 hours that let CI land on a 2-core machine. Extraction adds
-parasitic capacitance and wire resistance to the core, which this estimate
-does not include; no extracted core exists yet.
+parasitic capacitance to the core, which this estimate did not include; the
+next section gives what the extracted core costs.
+
+The extracted core
+------------------
+
+Magic's netlist of the drawn core holds 416 MOS fingers, 176 rppd segments
+(dummies included) and 1,804 capacitors. Simulated as it is, 6 us of the irr
+deck at tt_1v20_27 took 397 s against 58 s with the segmented schematic and
+46 s with single-device strings, because its floating rppd body nets made the
+LU factorisation about 30 times slower (design note "Floating rppd bodies in
+the extracted core"). ``make extracted`` ties those nets to vss and joins the
+fingers into 96 devices; on that netlist 1.5 us took 11.6 s against 15.0 s
+with the segmented schematic, and a whole irr run at tt_1v20_27 171 s alone
+on the machine against 173 s for the schematic core of single-device strings
+inside the earlier CI run. Every whole-IP bench simulates that netlist; the
+core's own bench simulates Magic's netlist as it is.
