@@ -34,21 +34,24 @@ def corner(name):
     return Corner(name, process, int(units) + int(hundredths) / 100, temp, res or passive, cap or passive)
 
 
-def leaf_cells(config=ROOT / "signoff/sasir.toml"):
-    """Names of the leaf cells that the sign-off configuration lists, in its order."""
+def configured_cells(config=ROOT / "signoff/sasir.toml"):
+    """The [[cell]] tables of the sign-off configuration, in its order."""
     with open(config, "rb") as handle:
-        cells = [cell["name"] for cell in tomllib.load(handle).get("cell", [])]
+        cells = tomllib.load(handle).get("cell", [])
     if not cells:
         raise ValueError(f"{config} lists no [[cell]]")
     return cells
 
 
+def leaf_cells(config=ROOT / "signoff/sasir.toml"):
+    """Names of the leaf cells that the sign-off configuration lists, in its order."""
+    return [cell["name"] for cell in configured_cells(config)]
+
+
 def leaf_schematics(config=ROOT / "signoff/sasir.toml"):
     """The schematic files of those cells, a drawn cell's subcircuits with it."""
-    with open(config, "rb") as handle:
-        cells = tomllib.load(handle).get("cell", [])
     files = []
-    for cell in cells:
+    for cell in configured_cells(config):
         schematic = cell["schematic"]
         files += [schematic] if isinstance(schematic, str) else schematic
     return [ROOT / name for name in files]

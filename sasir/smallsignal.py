@@ -172,10 +172,8 @@ def regulates(state):
 
 def small_signal_deck(env, analysis):
     """The whole IP on the averaged switched capacitor and the static logic, with probes in the loop."""
-    leaves = subcircuit_ports(Path(env["netlist"]).read_text())
-    tune = with_probes(cell_text("sasir_tune"), leaves)
-    core = "" if "sasir_ppf" in leaves else cell_text("sasir_ppf")
-    parents = core + tune + cell_text("sasir_top")
+    tune = with_probes(cell_text("sasir_tune"), subcircuit_ports(Path(env["netlist"]).read_text()))
+    parents = tune + cell_text("sasir_top")
     stand_ins = cell_text("sasir_scres_avg", "bench/fixture") + cell_text("sasir_ctrl_static", "bench/fixture")
     return f"""* small-signal bench of the whole IP, averaged switched capacitor and static logic
 .include {env['header']}
