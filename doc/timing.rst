@@ -145,9 +145,22 @@ more, and the two crossing runs of the loop alone 76% more, although the
 loop alone holds no core. The CPU time of a run rises with the load of the
 machine: one irr run at tt_1v20_27 took 171 s alone and 220 s inside this CI
 run, and cross_slow, with the core's extracted bus wiring on its gate load,
-252 s alone and 519 s inside it (298 s inside the earlier CI run). A single
-CI run's figures are therefore good to about 30% for the whole-IP benches and
-only to a factor of two for the loop-alone runs.
+252 s alone and 519 s inside it (298 s inside the earlier CI run).
+
+A second whole ``.ci/run``, on a fresh clone at the commit "One reader of the
+configuration's cells, and the small-signal deck takes the core from the leaf
+netlist like every other leaf" (no change to a circuit or a bench), printed
+the same figures and took 23 min 47 s of wall time and 9,098 s of CPU time by
+/usr/bin/time (2.53 hours), with 1,356 s for ``signoff run
+signoff/sasir.toml``. Its benches' logs add up to 9,031 s: irr 3,346 s (13
+runs), startup 1,838 s, psrr 1,828 s, clockstop 403 s, tune 369 s,
+cross_slow and cross_fast 270 and 265 s, the core 172 s, clockphase 166 s,
+loop 119 s, the planted fault 100 s, lock 82 s, noise 53 s and the rest 23 s.
+The two runs differ by up to a factor of two for the same loop-alone run and
+by 17% for the irr runs, so a single CI run's figures are good to about 20%
+for the whole-IP benches and only to a factor of two for the loop-alone runs.
+Both stay under the 3 hours of CPU that let CI land on a 2-core machine, the
+second with 16% to spare.
 
 Segmented strings
 -----------------
