@@ -195,3 +195,11 @@ Floating rppd bodies in the extracted core
 - Cause: Magic leaves the body of every rppd segment, dummies too, on a net of its own (176 nets), held to ground only by a 1e15 ohm resistor, 6 to 8 fF to the substrate and sub-femtofarad couplings to its neighbours and the Metal4 lines above. Joining the core's 416 extracted fingers into 96 devices saved only 20%.
 - Fix: make extracted ties those nets to vss and joins the fingers (sasir/extraction.py). A body net that carries 6 to 8 fF to the substrate is nearly a ground for its femtofarad couplings, so the real nets keep their load within a fraction of a femtofarad, and 2,946 of Magic's 4,014 fF of wiring stay (the body capacitances, already cut off by the floating net, go). The whole-IP benches simulate that netlist, and 1.5 us took 11.6 s. The core's own row is judged on Magic's netlist as it is.
 - Run: the irr deck of signoff sim signoff/sasir.toml irr --corner tt_1v20_27, copied and cut to 6 us and 1.5 us with rusage all, once for each netlist.
+
+Substrate-tie line too close to the first triode row
+----------------------------------------------------
+
+- Symptom: the first drawing of the tunable resistors failed M1.e (0.22 um beside a line wider than 0.3 um) at 0.20 um, between the Metal1 line that joins the ptap1 ties and the lower Metal1 bus of the first triode row.
+- Cause: the tie line is 0.6 um wide, so the wide-line space applies, not the 0.18 um of M1.b.
+- Fix: the ties and their line moved down by 0.05 um.
+- Run: signoff run --only drc,lvs on a scratch configuration holding the three resistor cells alone.
