@@ -70,9 +70,10 @@ def label(cell, metal, text, x, y):
 
 # FLOOR PLAN
 def floor_plan(geometry, caps):
-    """x of every column in a row, from the left end of bus 0."""
+    """x of every column in a row, from the left end of bus 0, and the row's two wiring levels."""
     bus_width = (TRACKS - 1) * PITCH + TRACE
-    plan = {}
+    plan = {"ab": sum(geometry["ab"]) / 2}
+    plan["tab"] = plan["ab"] + TAB_RISE
     x = 0.0
     for stage in (1, 2, 3):
         plan[("bus", stage - 1)] = x
@@ -83,7 +84,6 @@ def floor_plan(geometry, caps):
         plan[("c", stage)] = x + CAP_X
         x += CAP_X + CAPACITORS[stage][1] * unit_step(caps[stage]) + MARGIN
     plan["end"] = x
-    plan["bus_width"] = bus_width
     return plan
 
 
@@ -108,8 +108,7 @@ def track_x(plan, bus, track):
 def phase_row(rtune_cells, caps, geometry, plan):
     """Resistors, capacitors and the row's own wiring of one phase."""
     row = gdstk.Cell("sasir_ppf_row")
-    y_ab = sum(geometry["ab"]) / 2
-    y_tab = y_ab + TAB_RISE
+    y_ab, y_tab = plan["ab"], plan["tab"]
 
     for stage in (1, 2, 3):
         row.add(gdstk.Reference(rtune_cells[stage], (plan[("r", stage)], 0)))
@@ -153,6 +152,11 @@ def phase_row(rtune_cells, caps, geometry, plan):
 
 
 # WOVEN BUS
+def track_of(phase, row_index):
+    """The bus track of phase (0..3) alongside row row_index: one twist a row."""
+    return 1 + (phase + row_index) % 4
+
+
 def woven_bus(cell, plan, bus, y_bottom, twists, y_top):
     """Four traces that move one track at every twist, the outer one crossing
     back on Metal4, so each phase spends equal length on every track."""
@@ -161,10 +165,9 @@ def woven_bus(cell, plan, bus, y_bottom, twists, y_top):
         xs = track_x(plan, bus, shield)
         box(cell, kit.METAL3, xs - TRACE / 2, y_bottom, xs + TRACE / 2, y_top)
 
-    # position[k] is the track of phase k, between twists
-    position = {k: k for k in range(4)}
     start = {k: y_bottom for k in range(4)}
-    for twist in twists:
+    for index, twist in enumerate(twists):
+        position = {k: track_of(k, index) - 1 for k in range(4)}
         order = sorted(range(4), key=lambda k: -position[k])
         for rank, phase in enumerate(order):
             here = x[position[phase]]
@@ -176,22 +179,15 @@ def woven_bus(cell, plan, bus, y_bottom, twists, y_top):
                 box(cell, kit.METAL4, x[0] - TRACE / 2, twist, x[0] + TRACE / 2, twist + 4 * JOG)
                 via(cell, x[0], twist + 4 * JOG, 3, 4)
                 start[phase] = twist + 4 * JOG
-                position[phase] = 0
             else:
                 rise = twist + rank * JOG
                 there = x[position[phase] + 1]
                 box(cell, kit.METAL3, here - TRACE / 2, start[phase], here + TRACE / 2, rise + TRACE / 2)
                 box(cell, kit.METAL3, here - TRACE / 2, rise - TRACE / 2, there + TRACE / 2, rise + TRACE / 2)
                 start[phase] = rise - TRACE / 2
-                position[phase] += 1
     for phase in range(4):
-        here = x[position[phase]]
+        here = x[track_of(phase, len(twists)) - 1]
         box(cell, kit.METAL3, here - TRACE / 2, start[phase], here + TRACE / 2, y_top)
-
-
-def track_of(phase, row_index):
-    """The bus track of phase (0..3) alongside row row_index: one twist a row."""
-    return 1 + (phase + row_index) % 4
 
 
 # THE CORE
@@ -205,8 +201,7 @@ def build(rtune_cells, geometry):
     cap_height = max(c.bounding_box()[1][1] - c.bounding_box()[0][1] for c in caps.values())
     row_height = max(geometry["height"], CAP_Y + cap_height) + 0.5
     row_pitch = row_height + GAP
-    y_ab = sum(geometry["ab"]) / 2
-    y_tab = y_ab + TAB_RISE
+    y_ab, y_tab = plan["ab"], plan["tab"]
 
     row = phase_row(rtune_cells, caps, geometry, plan)
     half = gdstk.Cell("sasir_ppf_half")

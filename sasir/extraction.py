@@ -32,7 +32,7 @@ def ground_floating_nets(text, ground):
     substrate and coupled by a fraction of a femtofarad to its neighbours. Such a
     net is nearly a ground for those couplings, so they become capacitors to
     ground and the body's own capacitor goes. Left floating, the 176 body nets of
-    the core made every LU factorisation of the whole IP about 20 times slower."""
+    the core made every LU factorisation of the whole IP about 30 times slower."""
     lines = text.splitlines()
     floating = {line.split()[1] for line in lines if line.startswith("Rfloat")}
     out = []
@@ -60,7 +60,6 @@ def merge_fingers(text):
     and perimeters add; every other line is kept as it is."""
     lines = text.splitlines()
     groups = {}
-    order = []
     kept = []
     for line in lines:
         words = line.split()
@@ -76,7 +75,6 @@ def merge_fingers(text):
         key = (model, gate, bulk, frozenset((drain, source)), parameters["l"], parameters.get("pre_layout"))
         if key not in groups:
             groups[key] = []
-            order.append(key)
             kept.append(key)
         groups[key].append((name, drain, source, parameters))
 
