@@ -162,6 +162,11 @@ for the whole-IP benches and only to a factor of two for the loop-alone runs.
 Both stay under the 3 hours of CPU that let CI land on a 2-core machine, the
 second with 16% to spare.
 
+A third whole ``.ci/run``, at the commit "Layout script: the weave's tracks
+come from track_of alone ..." (the drawn geometry unchanged, point for
+point), printed the same figures in 21 min 45 s of wall time and 8,326 s of
+CPU time by /usr/bin/time.
+
 Segmented strings
 -----------------
 

@@ -110,7 +110,7 @@ CI runs `.ci/run`, which checks the tools, runs `make test`, builds the layout a
 | doc/ | the project's notes "Design review", "Design notes", "Bench times" and "Crossings and the loop alone", and the picture of the core (layout.png, made by `make picture`) |
 | signoff/ | the configurations of the whole IP (sasir.toml) and of the drawn core (sasir_core.toml), the copies of their limits, and the list of open items |
 
-The whole `.ci/run` at the commit "The core drawn and extracted" took 22 min 18 s of wall time on 8 cores, and its benches used 8,754 s (2.43 hours) of CPU time by their own logs. A second run at the last code change ("One reader of the configuration's cells ...") printed the same figures in 23 min 47 s and 9,098 s (2.53 hours). The time of each bench is in "Bench times".
+The whole `.ci/run` at the commit "The core drawn and extracted" took 22 min 18 s of wall time on 8 cores, and its benches used 8,754 s (2.43 hours) of CPU time by their own logs. Two later runs, at "One reader of the configuration's cells ..." and at the last code change ("Layout script: the weave's tracks come from track_of alone ..."), printed the same figures in 23 min 47 s and 9,098 s (2.53 hours), and in 21 min 45 s and 8,326 s. The time of each bench is in "Bench times".
 
 ## Status
 
