@@ -2,7 +2,7 @@ PYTHON ?= python3
 CORNER ?= tt_1v20_27
 BUILD := build
 
-.PHONY: all deps rtl layout extracted picture tables budget test signoff bench crossings spread clean
+.PHONY: all deps rtl layout extracted picture tables budget test signoff bench crossings spread logicbench flow clean
 
 all: rtl layout extracted
 
@@ -20,6 +20,18 @@ rtl: $(BUILD)/rtl/sasir_ctrl.vvp
 $(BUILD)/rtl/sasir_ctrl.vvp: rtl/sasir_ctrl.sv
 	mkdir -p $(dir $@)
 	iverilog -g2012 -o $@ $<
+
+# the self-checking testbench and the reset test in Icarus
+logicbench:
+	rm -rf $(BUILD)/logic
+	bash tb/run.sh $(BUILD)/logic | tee $(BUILD)/logic.log
+	grep -qx 'failures = 0' $(BUILD)/logic.log
+	grep -qx 'unknown_outputs = 0' $(BUILD)/logic.log
+
+# the stock OpenROAD flow on the logic, slow and fast corners
+flow:
+	rm -rf $(BUILD)/flow
+	bash flow/run.sh $(BUILD)/flow
 
 # CORE LAYOUT
 layout: $(BUILD)/layout/sasir_ppf.gds
