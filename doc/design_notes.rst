@@ -203,3 +203,19 @@ Substrate-tie line too close to the first triode row
 - Cause: the tie line is 0.6 um wide, so the wide-line space applies, not the 0.18 um of M1.b.
 - Fix: the ties and their line moved down by 0.05 um.
 - Run: signoff run --only drc,lvs on a scratch configuration holding the three resistor cells alone.
+
+Lock filter length unseen by the logic testbench
+------------------------------------------------
+
+- Symptom: with QUIET_CYCLES set to 31 in a scratch copy of rtl/sasir_ctrl.sv, the first version of tb/sasir_ctrl_tb.sv still printed failures = 0.
+- Cause: in every sequence the lock pair fell quiet long before the 768-cycle hold ended or the next decision came, so the length of the lock filter never decided when ready rose or whether a step was taken.
+- Fix: a sequence trips the lock pair for 20 to 230 ns at eight moments while the loop is in lock, so that ready falls and rises again on the lock filter alone. A filter one cycle short or long now gives 8 and 1,870 failures.
+- Run: tb/run.sh on copies of the RTL with QUIET_CYCLES at 31, 32 and 33.
+
+Global density rules on the logic block
+---------------------------------------
+
+- Symptom: the flow's KLayout check (make drc, the platform's minimal deck) reported 15 items on the routed logic, none of them from the router.
+- Cause: every item is a global density rule (AFil.g/g1, AFil.g2/g3, GFil.g, M1.j/k to M5.j/k, M1Fil.h/k to M5Fil.h/k, TM1.c/d, TM2.c/d), judged over the whole layout. A block of 150 um by 150 um without fill misses each of them, and they are met on the chip after its fill.
+- Fix: sasir/flowreport.py counts every other item of the deck as a violation and prints the density rules that it leaves to the chip by name.
+- Run: flow/run.sh build/flow, the finish and drc stages.
