@@ -24,6 +24,7 @@ $(BUILD)/rtl/sasir_ctrl.vvp: rtl/sasir_ctrl.sv
 # the self-checking testbench and the reset test in Icarus
 logicbench:
 	rm -rf $(BUILD)/logic
+	mkdir -p $(BUILD)
 	bash tb/run.sh $(BUILD)/logic | tee $(BUILD)/logic.log
 	grep -qx 'failures = 0' $(BUILD)/logic.log
 	grep -qx 'unknown_outputs = 0' $(BUILD)/logic.log
