@@ -18,7 +18,7 @@ set_max_delay 5 -from $asynchronous
 set_false_path -hold -from $asynchronous
 
 # OUTPUTS
-# phi1 and phi2 drive the switch drivers of the switched capacitor, whose
-# gaps are one reference cycle; every output is held to 5 ns after the edge.
+# phi1 and phi2 are one reference cycle apart at the switched capacitor's
+# drivers, so every output must settle within 5 ns of the clock edge.
 set_load 0.02 [all_outputs]
 set_output_delay [expr 31.25 - 5] -clock clk_ref [all_outputs]

@@ -1,5 +1,4 @@
 #!/usr/bin/env bash
-# Usage: flow/run.sh [FOLDER]   (default $SIGNOFF_DIR)
 set -euo pipefail
 root=$(cd "$(dirname "$0")/.." && pwd)
 out=${1:-${SIGNOFF_DIR:?give a folder or set SIGNOFF_DIR}}
