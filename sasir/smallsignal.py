@@ -307,6 +307,7 @@ def noise_figures(folder):
     freq = output["frequency"]
     magnitude = np.abs(np.interp(freq, gain["frequency"], gain["gainr"]) + 1j * np.interp(freq, gain["frequency"], gain["gaini"]))
     density = output["onoise_spectrum"] / magnitude
+    np.savetxt(Path(folder, "vin_density.dat"), np.column_stack((freq, density)), header="frequency vin_density", comments="")
     return {"vin_uvrms": 1e6 * measure.band_rms(freq, density, 1e6, 3e6),
             "vin_2m_nv": 1e9 * float(np.interp(2e6, freq, density))}
 
