@@ -76,3 +76,19 @@ spread: deps rtl
 
 clean:
 	rm -rf $(BUILD)
+
+# DATASHEET
+# From the last whole sign-off and the model by default. While the runs are
+# partial: make datasheet PARTIAL=1 RUNS="build/signoff/sasir.sim.irr ..." PLOTS="irr gain"
+.PHONY: plots datasheet
+RUNS ?= build/signoff/sasir build/signoff/sasir_core
+MODEL ?= build/model
+PLOTS ?=
+PARTIAL ?=
+SHEET_INPUTS = $(addprefix --run ,$(RUNS)) --model $(MODEL) $(if $(PARTIAL),--partial)
+
+plots: deps
+	$(PYTHON) -m sasir.plots $(SHEET_INPUTS) --out doc $(PLOTS)
+
+datasheet: plots
+	$(PYTHON) -m sasir.datasheet $(SHEET_INPUTS) --out doc/datasheet.md
