@@ -23,7 +23,7 @@ README = "README.md"
 MODEL_CORNER = "tt_1v20_27"
 VALUE_COLUMNS = ["row", "where", "value", "unit", "netlist"]
 DRAW_COLUMNS = ["seed", "irr_min_db", "irr_2m_db"]
-WHERE = re.compile(r"^(\w+)(?: sample ([1-9]\d*))?$")
+WHERE = re.compile(r"^(\w+)(?: sample ([1-9]\d*)|, (\S+) of ([1-9]\d*) samples)?$")
 COMMITS_SEARCHED = 200
 
 
@@ -113,10 +113,18 @@ class Value:
     sample: int
     value: float
     unit: str
+    statistic: str = ""
+    count: int = 0    # samples that the statistic is taken over
 
     @property
     def folder(self):
         return self.corner if not self.sample else f"{self.corner}_sample_{self.sample}"
+
+    @property
+    def folders(self):
+        if self.statistic:
+            return [f"{self.corner}_sample_{k}" for k in range(1, self.count + 1)]
+        return [self.folder]
 
 
 @dataclass
@@ -128,7 +136,6 @@ class Run:
     commit: str
     values: list = field(default_factory=list)
     statuses: dict = field(default_factory=dict)
-    worst: dict = field(default_factory=dict)
 
 
 def read_values(path):
@@ -152,14 +159,15 @@ def read_values(path):
             value = math.nan
         if not row or not match or not math.isfinite(value):
             raise InputError(f"{path}, line {line_number}: cannot read {','.join(fields)}")
-        values.append(Value(row, match.group(1), int(match.group(2) or 0), value, unit))
+        values.append(Value(row, match.group(1), int(match.group(2) or 0), value, unit,
+                            match.group(3) or "", int(match.group(4) or 0)))
     if not values:
         raise InputError(f"{path} holds no figures")
     return values
 
 
 def read_table(path):
-    """Row, Worst and Status of each line of signoff's spec/table.md."""
+    """Status of each line of signoff's spec/table.md, by its row's words."""
     path = Path(path)
     if not path.is_file():
         raise InputError(f"{path} is missing")
@@ -171,15 +179,15 @@ def read_table(path):
         return [cell.strip() for cell in line[1:-1].split("|")]
 
     header = cells(lines[0]) if lines else []
-    if not {"Row", "Worst", "Status"} <= set(header) or len(lines) < 3:
-        raise InputError(f"{path}: no table with the columns Row, Worst and Status")
+    if not {"Row", "Status"} <= set(header) or len(lines) < 3:
+        raise InputError(f"{path}: no table with the columns Row and Status")
     table = {}
     for line in lines[2:]:
         row = cells(line)
         if len(row) != len(header):
             raise InputError(f"{path}: {len(row)} cells where the header has {len(header)}: {line}")
         entry = dict(zip(header, row))
-        table[entry["Row"]] = (entry["Worst"], entry["Status"])
+        table[entry["Row"]] = entry["Status"]
     return table
 
 
@@ -214,7 +222,7 @@ def run_commit(inputs, searched=COMMITS_SEARCHED):
         for blob in set(blobs.values()) - set(digests):
             digests[blob] = hashlib.sha256(git("cat-file", "blob", blob, text=False)).hexdigest()
         if all(digests[blobs[path]] == inputs[path] for path in paths):
-            return git("log", "-1", "--format=%h %s", commit).strip()
+            return git("log", "-1", "--format=%h", commit).strip()
     return f"none of the last {searched} commits holds its inputs"
 
 
@@ -237,17 +245,19 @@ def read_run(folder, partial=False):
     else:
         raise InputError(f"{report} is missing, so {folder} is no whole sign-off run")
     run.values = read_values(folder / "spec" / "values.csv")
-    for about, (worst, status) in read_table(folder / "spec" / "table.md").items():
-        run.statuses[about] = status
-        run.worst[about] = worst
+    run.statuses = read_table(folder / "spec" / "table.md")
     return run
 
 
-def run_cells(run, bench, value):
-    path = run.folder / "spec" / bench / value.folder / "cells.spice"
-    if not path.is_file():
-        raise InputError(f"{path} is missing: the run folder of {value.row} at {value.folder} is gone")
-    return path.read_text()
+def run_views(run, bench, value):
+    """The views of the runs that made one figure, read from each run's cells."""
+    views = set()
+    for folder in value.folders:
+        path = run.folder / "spec" / bench / folder / "cells.spice"
+        if not path.is_file():
+            raise InputError(f"{path} is missing: the run folder of {value.row} at {folder} is gone")
+        views.add(view(path.read_text()))
+    return views
 
 
 # VIEWS
@@ -324,20 +334,17 @@ class Figure:
 
 def strip_view(status):
     """signoff's status without its own note of the netlist, which the view column replaces."""
-    return re.sub(r" on the [\w ]+$", "", status)
+    return re.sub(r" on the (schematic|layout)\b", "", status)
 
 
-def corner_text(row, run, here):
+def corner_text(row, here):
     unit = f" {row.unit}" if row.unit else ""
+    statistics = [value for value in here if value.statistic]
+    if statistics:
+        if len(here) != 1:
+            raise InputError(f"{row.name} gives its {statistics[0].statistic} and other figures at {here[0].corner}")
+        return f"{number(here[0].value)}{unit}, {here[0].statistic} of {here[0].count} samples"
     sampled = [value.value for value in here if value.sample]
-    if row.statistic:
-        # Only signoff's table holds the statistic of the samples.
-        text = run.worst.get(row.about, "")
-        try:
-            float(text)
-        except ValueError:
-            raise InputError(f"{run.folder}: table.md gives no {row.statistic} for {row.name}") from None
-        return f"{text}{unit}, {row.statistic} of {len(sampled)} samples"
     if sampled:
         return f"{number(worst(row, sampled))}{unit}, worst of {len(sampled)} samples"
     return f"{number(worst(row, [value.value for value in here]))}{unit}"
@@ -366,11 +373,11 @@ def figures(rows, corners, runs, pending):
             here = [value for value in values if value.corner == corner]
             if not here:
                 continue
-            cells[corner] = corner_text(row, run, here)
+            cells[corner] = corner_text(row, here)
             if row.bench == "model":
                 views[corner] = "model"
             else:
-                views[corner] = ", ".join(sorted({view(run_cells(run, row.bench, value)) for value in here}))
+                views[corner] = ", ".join(sorted(set().union(*(run_views(run, row.bench, value) for value in here))))
         if len(cells) != len({value.corner for value in values}):
             raise InputError(f"{row.name} has figures at a corner that no configuration names")
 
@@ -522,8 +529,8 @@ def model_section(model):
         lines.append([corner, stats["draws"], f"{stats['irr_min_lowest']:.2f} dB", f"{stats['irr_min_median']:.2f} dB",
                       f"{stats['irr_2m_lowest']:.2f} dB", f"{stats['irr_2m_mean']:.2f} dB",
                       f"{stats['irr_2m_sigma']:.2f} dB", f"model {corner}"])
-    text = ["The model draws the mismatch of every element and prints the image rejection of each draw. "
-            "Its figures are the model's own, not a simulation of the transistors.", "",
+    text = ["These figures come from the draws of the Python model (make model), not from a simulation of "
+            "the transistors.", "",
             table(["corner", "draws", "lowest rejection, 1 to 3 MHz", "median", "lowest at 2 MHz", "mean at 2 MHz",
                    "sigma at 2 MHz", "run"], lines), "",
             "The model's summary gives these figures as well:", ""]
@@ -558,7 +565,7 @@ def render(rows, corners, entries, ports, model, plots, runs, others, partial):
                       [figure_line(entry, corners) for entry in group])]
     out += ["", "## Model", "", *model_section(model), "", "## Plots", ""]
     for file, caption in plots:
-        out += [f"![{caption}]({file})" if file else caption, "", f"*{caption}*" if file else "", ""]
+        out += [f"![{Path(file).stem}]({file})", "", f"*{caption}*", ""] if file else [caption, ""]
     out += ["## Runs", "", *runs_section(runs, model, partial), ""]
     if others:
         out += ["## Open items", "", "signoff/pending lists these items, rows marked pending above among them:", ""]

@@ -187,8 +187,8 @@ def draw_histogram(context, source, path):
 
 def startup_source(context, name):
     files, label = corner_runs(context, "startup", "startup.dat", [STARTUP_CORNER])
-    return Source(f"Start-up at {STARTUP_CORNER} from the 1 us supply ramp: pole error (replica drop averaged over "
-                  f"a clock period against its final value), coarse code and ready ({label}).",
+    return Source(f"Start-up at {STARTUP_CORNER} from the 1 us supply ramp: pole error (the final replica drop over "
+                  f"the drop averaged over a clock period, less 1), coarse code and ready ({label}).",
                   f"Start-up at {STARTUP_CORNER} ({label})", files)
 
 
@@ -197,7 +197,9 @@ def startup_traces(columns):
     final = post.STARTUP_FINAL_S
     grid, drop = measure.period_average(time, columns["a"] - columns["m"], post.CLOCK_S)
     inside = (grid >= final[0]) & (grid <= final[1])
-    error = 100.0 * (drop / np.mean(drop[inside]) - 1.0)
+    # The pole frequency goes as 1/R, and R as the replica drop at a fixed I0.
+    with np.errstate(divide="ignore"):
+        error = 100.0 * (np.mean(drop[inside]) / drop - 1.0)
     vdd = float(np.mean(columns["vdd_pin"][(time >= final[0]) & (time <= final[1])]))
     return grid, error, post.codes(columns, vdd), columns["ready"] > vdd / 2
 

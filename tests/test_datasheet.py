@@ -27,8 +27,8 @@ def make_run(folder):
     rows = {row.name: row for row in datasheet.read_config(CONFIG)[0]}
     for value in datasheet.read_values(folder / "spec" / "values.csv"):
         bench = rows[value.row].bench
-        if bench in CELLS:
-            place = folder / "spec" / bench / value.folder
+        for name in value.folders if bench in CELLS else []:
+            place = folder / "spec" / bench / name
             place.mkdir(parents=True, exist_ok=True)
             shutil.copy(CASES / CELLS[bench], place / "cells.spice")
     # The noise run at the slow corner simulated the core's schematic.
@@ -126,10 +126,13 @@ def test_worst_refuses_no_figures():
 
 def test_values_known_answer():
     values = datasheet.read_values(CASES / "datasheet_values.csv")
-    assert len(values) == 15
+    assert len(values) == 13
     assert (values[3].row, values[3].corner, values[3].sample, values[3].value) == (
         "image_rejection_mismatch", "tt_1v20_27", 2, 48.06)
     assert values[3].folder == "tt_1v20_27_sample_2"
+    assert (values[-1].corner, values[-1].statistic, values[-1].count, values[-1].value) == (
+        "tt_1v20_27", "sigma", 3, 0.0953)
+    assert values[-1].folders == ["tt_1v20_27_sample_1", "tt_1v20_27_sample_2", "tt_1v20_27_sample_3"]
 
 
 @pytest.mark.parametrize("garble", [
@@ -137,6 +140,7 @@ def test_values_known_answer():
     lambda text: text.replace(",45.93,dB,", ",45.93,"),
     lambda text: text.replace("45.93", "fourty-five"),
     lambda text: text.replace("tt_1v20_27 sample 2", "tt_1v20_27 seed 2"),
+    lambda text: text.replace("sigma of 3 samples", "sigma of samples"),
     lambda text: text.replace("63.4", "nan"),
     lambda text: text.splitlines()[0] + "\n",
 ])
@@ -202,11 +206,10 @@ def test_the_same_figure_in_two_runs_fails(tmp_path):
         datasheet.figures(rows, corners, [datasheet.read_run(first), datasheet.read_run(second)], {})
 
 
-def test_a_statistic_row_needs_its_figure_from_the_table(tmp_path):
+def test_a_statistic_needs_the_run_folders_of_its_samples(tmp_path):
     folder = make_run(tmp_path / "run")
-    table = folder / "spec" / "table.md"
-    table.write_text(table.read_text().replace("| 0.0953 |", "|  |"))
-    with pytest.raises(InputError, match="sigma"):
+    shutil.rmtree(folder / "spec" / "opamp" / "tt_1v20_27_sample_3")
+    with pytest.raises(InputError, match="tt_1v20_27_sample_3"):
         entries(folder)
 
 
@@ -394,7 +397,7 @@ def test_startup_pole_error_known_answer():
                "vdd_pin": np.full_like(time, 1.2), "ready": np.where(time > 30e-6, 1.2, 0.0),
                **{f"e{k}": np.where(time > 1e-6, 1.2, 0.0) if k <= 2 else np.zeros_like(time) for k in (1, 2, 3)}}
     grid, error, code, ready = plots.startup_traces(columns)
-    assert np.interp(20e-6, grid, error) == pytest.approx(-100 * np.exp(-4), rel=0.03)
+    assert np.interp(20e-6, grid, error) == pytest.approx(100 * np.exp(-4) / (1 - np.exp(-4)), rel=0.03)
     assert code[-1] == 2
     assert not ready[time < 29e-6].any() and ready[time > 31e-6].all()
 
@@ -426,6 +429,15 @@ def test_irr_plot_refuses_data_that_its_run_did_not_print(tmp_path):
         plots.draw_irr(context, plots.irr_source(context, "irr"), tmp_path / "irr.png")
 
 
+def test_histogram_marks_the_mismatch_samples(tmp_path):
+    context = plot_context(make_run(tmp_path / "run"))
+    source = plots.histogram_source(context, "histogram")
+    assert source.data["samples"] == [48.35, 48.06, 49.1]
+    assert source.data["draws"].size == 5
+    plots.draw_histogram(context, source, tmp_path / "irr_model.png")
+    assert 0 < (tmp_path / "irr_model.png").stat().st_size <= 100_000
+
+
 @pytest.mark.parametrize("name", list(plots.PLOTS))
 def test_a_plot_fails_on_its_missing_input(tmp_path, name):
     context = plot_context(make_run(tmp_path / "run"))
@@ -454,3 +466,13 @@ def test_summary_of_a_model_run_names_its_date():
     assert summary["commit"] == "not recorded"
     assert summary["date"].endswith("UTC")
     assert json.loads((CASES / "datasheet_model" / "tt_1v20_27" / "summary.json").read_text())["seeds"] == 5
+
+
+@pytest.mark.parametrize("status, expected", [
+    ("met on the schematic", "met"),
+    ("met on the schematic (stretch)", "met (stretch)"),
+    ("missed on the layout", "missed"),
+    ("met", "met"),
+])
+def test_status_loses_the_netlist_that_signoff_names(status, expected):
+    assert datasheet.strip_view(status) == expected
