@@ -382,7 +382,12 @@ def figures(rows, corners, runs, pending):
             raise InputError(f"{row.name} has figures at a corner that no configuration names")
 
         if run is None:
-            status = "not run"
+            # A row that a run judged without a figure (not measured) is still
+            # in its table.
+            run = next((other for other in runs if row.about in other.statuses), None)
+            status = strip_view(run.statuses[row.about]) if run else "not run"
+            if run and not status.startswith("not measured"):
+                raise InputError(f"{run.folder}: table.md judges {row.name}, but values.csv holds no figure of it")
         else:
             status = run.statuses.get(row.about, run.statuses.get(row.name))
             if status is None:

@@ -4,10 +4,14 @@ import sys
 from dataclasses import dataclass
 from pathlib import Path
 
+import matplotlib
 import numpy as np
 
 from sasir import datasheet, measure, post
 from sasir.datasheet import InputError
+
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt  # noqa: E402
 
 MISMATCH_ROW = "image_rejection_mismatch"
 IRR_ROW = "image_rejection"
@@ -75,9 +79,6 @@ def row_value(context, row, corner, sample=0):
 
 
 def figure(title):
-    import matplotlib
-    matplotlib.use("Agg")
-    import matplotlib.pyplot as plt
     axes = plt.figure(figsize=SIZE).add_subplot()
     axes.set_title(title, fontsize=9)
     axes.grid(True, linewidth=0.4, alpha=0.5)
@@ -87,7 +88,6 @@ def figure(title):
 def save(axes, path):
     axes.figure.tight_layout()
     axes.figure.savefig(path, dpi=DPI)
-    import matplotlib.pyplot as plt
     plt.close(axes.figure)
 
 
@@ -205,9 +205,6 @@ def startup_traces(columns):
 
 
 def draw_startup(context, source, path):
-    import matplotlib
-    matplotlib.use("Agg")
-    import matplotlib.pyplot as plt
     columns = measure.read_wrdata(source.data[STARTUP_CORNER][1])
     grid, error, code, ready = startup_traces(columns)
     time = columns["time"]
@@ -252,7 +249,7 @@ def noise_source(context, name):
 
 def draw_noise(context, source, path):
     axes = figure(source.title)
-    for corner, (run, data) in source.data.items():
+    for corner, (_, data) in source.data.items():
         columns = measure.read_wrdata(data)
         freq, density = columns["frequency"], columns["vin_density"]
         printed = row_value(context, NOISE_ROW, corner)
@@ -307,7 +304,7 @@ def main(argv):
             file, locate, draw = PLOTS[name]
             draw(context, locate(context, name), Path(arguments.out) / file)
             print(f"{Path(arguments.out) / file}")
-    except InputError as error:
+    except (InputError, ValueError) as error:
         print(f"plots: {error}", file=sys.stderr)
         return 1
     return 0

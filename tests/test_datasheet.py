@@ -85,6 +85,22 @@ def test_pending_rows_keep_their_best_figure(tmp_path):
     assert found["logic_bench"].cells == {}
 
 
+def test_a_row_without_a_figure_keeps_its_status(tmp_path):
+    rows, corners = datasheet.read_config(CONFIG)
+    found = {entry.row.name: entry for entry in
+             datasheet.figures(rows, corners, [datasheet.read_run(make_run(tmp_path / "run"))], {})}
+    assert found["logic_bench"].status == "not measured"
+    assert found["logic_bench"].run == "run"
+
+
+def test_a_judged_row_without_a_figure_fails(tmp_path):
+    folder = make_run(tmp_path / "run")
+    values = folder / "spec" / "values.csv"
+    values.write_text("\n".join(line for line in values.read_text().splitlines() if not line.startswith("input_noise")))
+    with pytest.raises(InputError, match="input_noise"):
+        entries(folder)
+
+
 def test_mismatch_worst_in_either_order(tmp_path):
     folder = make_run(tmp_path / "run")
     path = folder / "spec" / "values.csv"
@@ -363,6 +379,8 @@ def test_sheet_fails_on_a_row_that_was_not_run(tmp_path, monkeypatch, capsys):
     run, doc = sheet_inputs(tmp_path, monkeypatch)
     values = run / "spec" / "values.csv"
     values.write_text("\n".join(line for line in values.read_text().splitlines() if not line.startswith("input_noise")))
+    table = run / "spec" / "table.md"
+    table.write_text("\n".join(line for line in table.read_text().splitlines() if "input-referred" not in line))
     assert datasheet.main(["--run", str(run), "--model", str(CASES / "datasheet_model"), "--out", str(doc / "sheet.md")]) == 1
     assert "input_noise" in capsys.readouterr().err
 
@@ -476,3 +494,13 @@ def test_summary_of_a_model_run_names_its_date():
 ])
 def test_status_loses_the_netlist_that_signoff_names(status, expected):
     assert datasheet.strip_view(status) == expected
+
+
+def test_plots_command_fails_on_garbled_data(tmp_path, capsys, monkeypatch):
+    run = make_run(tmp_path / "run")
+    for corner in ("tt_1v20_27", "ss_1v08_m40"):
+        (run / "spec" / "noise" / corner / "vin_density.dat").write_text("frequency vin_density\n1e6 2e-8 3\n")
+    monkeypatch.setattr(datasheet, "CONFIGS", (str(CONFIG),))
+    assert plots.main(["--run", str(run), "--out", str(tmp_path), "noise"]) == 1
+    assert "ragged" in capsys.readouterr().err
+    assert not (tmp_path / "noise.png").exists()

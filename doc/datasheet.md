@@ -138,7 +138,7 @@ The histogram plot was not made: its input was not there.
 | sasir.sim.noise | signoff/sasir.toml | none (signoff sim) | not recorded | 2026-12-24 21:29 UTC |
 | sasir.sim.lock | signoff/sasir.toml | none (signoff sim) | not recorded | 2026-12-24 21:14 UTC |
 | sasir.sim.opamp+window+bias+replica+loop | signoff/sasir.toml | none (signoff sim) | not recorded | 2026-12-24 21:36 UTC |
-| sasir_core | signoff/sasir_core.toml | PARTIAL | e928ea2 | 2026-12-24 21:19 UTC |
+| sasir_core | signoff/sasir_core.toml | PARTIAL | a0d2965 | 2026-12-24 21:19 UTC |
 
 The commit of a sign-off run is the newest one whose files equal the inputs that its report hashed. The date is that of the run's report (of the model's summary for the model).
 

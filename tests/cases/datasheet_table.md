@@ -5,6 +5,6 @@
 | lowest wanted gain | at least -6, at most 0 | -1.81 | dB | ss_1v08_m40 | -2.46 | -1.81 | met |
 | input-referred noise from 1.0 to 3.0 MHz | at most 150 | 63.4 | uVrms | tt_1v20_27 | 56.2 | 63.4 | met on the schematic |
 | model against transistors | at most 3 | 0.8 | dB | tt_1v20_27 | 0.8 | 0.8 | met |
-| self-checking failures of the control logic | at most 0 |  |  |  |  |  | missed |
+| self-checking failures of the control logic | at most 0 |  |  |  |  |  | not measured |
 | output NMOS margin of the op-amp at 0.12 V out | at least 0 | -10.9 | mV | tt_1v20_27 | -10.9 | 16.4 | missed |
 | input offset sigma of the loop amplifier A1 | at most 0.15 | 0.0953 | mV | tt_1v20_27, sigma of 3 samples | -0.08 | 0.11 | met |
