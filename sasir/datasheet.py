@@ -280,6 +280,10 @@ def subcircuits(text):
     return bodies
 
 
+# Benches whose runs hold no analog cells
+FIXED_VIEWS = {"model": "model", "logic": "RTL", "flow": "routed logic"}
+
+
 def view(cells, core="sasir_ppf"):
     """What a run simulated, from its cells: extracted for Magic's netlist of the core, else schematic.
 
@@ -374,8 +378,8 @@ def figures(rows, corners, runs, pending):
             if not here:
                 continue
             cells[corner] = corner_text(row, here)
-            if row.bench == "model":
-                views[corner] = "model"
+            if row.bench in FIXED_VIEWS:
+                views[corner] = FIXED_VIEWS[row.bench]
             else:
                 views[corner] = ", ".join(sorted(set().union(*(run_views(run, row.bench, value) for value in here))))
         if len(cells) != len({value.corner for value in values}):
@@ -505,7 +509,8 @@ ready is asserted once the code has held and the loop is in lock."""
 FIGURES_NOTE = """\
 Every figure was printed by one of the runs listed under Runs. The view says what that run simulated: \
 extracted when its cells held Magic's netlist of the core (sasir_ppf), schematic when they held the core's \
-schematic or no core at all, and model for the Python model. Each corner shows the worst figure against the \
+schematic or no core at all, model for the Python model, RTL for the logic's own testbench in Icarus and \
+routed logic for the OpenROAD flow's timing and checks. Each corner shows the worst figure against the \
 limit, and a mismatch row the worst of its samples. The loop and noise figures are estimates from small-signal \
 runs on the averaged switched capacitor."""
 
