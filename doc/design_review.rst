@@ -28,7 +28,7 @@ with every other block as a schematic.
      - one gate voltage cannot span process, passives and -40 to 125 C at 1.08 V
      - serious
      - two-bit coarse code switching 1, 1, 2, 4 triode width units on g0 to g3
-     - benches cross_slow and cross_fast (rows coarse_code_slow_hot, coarse_code_fast_cold); the logic's own bench is not built yet
+     - benches cross_slow and cross_fast (rows coarse_code_slow_hot, coarse_code_fast_cold); the logic's own testbench (bench logic, tb/sasir_ctrl_tb.sv) steps the search up and down from code 2 against a behavioural loop and pins it at codes 0 and 3, row logic_bench
    * - 3
      - switched-capacitor charge dumped into M made the tuned RC depend on A2's output impedance
      - serious
@@ -88,7 +88,7 @@ with every other block as a schematic.
      - the drawn core needs locked limits of kind analog
      - minor
      - added to the lock when the core is drawn
-     - not built yet (core layout pending)
+     - signoff/sasir_core.limits.toml, locked since the core passed DRC and LVS; signoff run signoff/sasir_core.toml
    * - C1
      - the detector resets the logic, including the phase generator that retriggers it, so after a clock stop phi1 never returns and ready stays low
      - serious
@@ -152,7 +152,7 @@ plan went to revision 3.
      - a decision read while vtune still slews steps the code the wrong way at a hot corner
      - serious
      - the lock pair (sasir_lock) qualifies every step, and a flag of the pair counts as released only after 1 us of quiet
-     - rows code_search_direction (startup) and the lock rows; benches cross_slow and cross_fast report wrong_way_steps
+     - rows code_search_direction (startup) and the lock rows; benches cross_slow and cross_fast report wrong_way_steps; the logic's testbench checks that no step is taken while the lock pair disagrees with the window during the slew from power-up, and the planted fault logic_lock_qualifiers (the two qualifiers exchanged) fails it
    * - R7
      - the loop's crossover fell with the code, from 79 kHz to about 11 kHz
      - serious
@@ -172,7 +172,7 @@ plan went to revision 3.
      - ready taken from the window would flicker at ss, 125 C, wcs, where vtune sits on the upper threshold
      - serious
      - ready is taken from the lock pair once the code has held
-     - bench clockphase and the lock rows; the logic's own bench is not built yet
+     - bench clockphase and the lock rows; the logic's testbench checks that ready rises only in lock after the 768-cycle hold and falls at any step, row logic_bench
    * - V3
      - with segmented strings the planned irr, psrr and startup runs alone take 2.9 CPU-hours
      - serious
