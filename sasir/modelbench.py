@@ -1,0 +1,625 @@
+"""Model bench: block simulations at one corner, the spread file, the model, and an AC of the transistors."""
+import json
+import os
+import re
+import resource
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from sasir import chain, crossing, kit, measure, model, smallsignal
+
+ROOT = kit.ROOT
+TUNE_DECK = ROOT / "bench/model/tune.sp"
+DRIFT_PCT = 0.05  # largest change of R_rep between the last two microseconds
+COPIES = 32  # mismatch draws of every block, each an instance of its own
+LOOPS = 16  # mismatch draws of the whole tuning loop
+MISMATCH_SEED = 11
+BLOCK_FREQUENCIES = (1e6, 3e6, 5)  # lin sweep of the block AC runs
+INPUT_CM = 0.75
+FOLLOWER_SLOPE = 0.85  # the followers' sweep runs along out = slope * in, about their gain
+VTUNE_STEP = 0.005
+ACROSS_V = 0.2  # polynomial ranges, each beyond the two tones' peak at that point
+CENTRE_V = 0.2
+GATE_V = 0.25
+SUM_V = 0.45  # both summing pairs swept together, each pair's differential input
+SUM_STEP_V = 0.025
+
+
+# NETLIST OF THE CORE
+
+UNITS = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9}
+
+
+def spice_number(text):
+    match = re.fullmatch(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)(meg|[fpnumkg])?[a-zA-Z]*", text.strip().lower())
+    if not match:
+        raise ValueError(f"{text!r} is not a SPICE number")
+    return float(match.group(1)) * UNITS.get(match.group(2) or "", 1.0)
+
+
+def core_lines(netlist_text, cell="sasir_ppf"):
+    """Element lines of one subcircuit, continuations joined."""
+    lines, inside = [], False
+    for raw in netlist_text.splitlines():
+        line = raw.split(";")[0].strip()
+        if not line or line.startswith("*"):
+            continue
+        words = line.split()
+        if words[0].lower() == ".subckt" and len(words) > 1 and words[1] == cell:
+            inside = True
+        elif inside and words[0].lower() == ".ends":
+            return lines
+        elif inside and line.startswith("+") and lines:
+            lines[-1] += " " + line[1:]
+        elif inside:
+            lines.append(line)
+    raise ValueError(f"the netlist holds no whole subcircuit {cell}")
+
+
+def core_capacitors(netlist_text):
+    """The core's cap_cmim by stage and phase, and its wiring capacitance as the model's wiring table.
+
+    Returns (mim, wiring): mim[stage][phase] lists the (w, l) of the capacitors that join
+    input phase n + 1 to output phase n of that stage.
+    """
+    index = {name: (stage, phase) for stage, row in enumerate(model.NODES) for phase, name in enumerate(row)}
+    mim = [[[] for _ in range(4)] for _ in range(3)]
+    shunt = {name: 0.0 for name in index}
+    coupling = {}
+    for line in core_lines(netlist_text):
+        words = line.split()
+        name = words[0].lower()
+        if name.startswith("x") and "cap_cmim" in words:
+            nodes = words[1:3]
+            sizes = dict(word.lower().split("=", 1) for word in words if "=" in word)
+            if not all(node in index for node in nodes) or "w" not in sizes or "l" not in sizes:
+                raise ValueError(f"the core's capacitor {words[0]} joins nodes outside the stages or has no size")
+            (stage_a, phase_a), (stage_b, phase_b) = index[nodes[0]], index[nodes[1]]
+            if stage_a < stage_b:
+                (stage_a, phase_a), (stage_b, phase_b) = (stage_b, phase_b), (stage_a, phase_a)
+            if stage_a != stage_b + 1 or phase_b != (phase_a + 1) % 4:
+                raise ValueError(f"the core's capacitor {words[0]} does not join input phase n + 1 to output phase n")
+            mim[stage_a - 1][phase_a].append((spice_number(sizes["w"]), spice_number(sizes["l"])))
+        elif name.startswith("c") and len(words) >= 4:
+            first, second, value = words[1], words[2], spice_number(words[3])
+            if first in index and second in index:
+                key = tuple(sorted((first, second)))
+                coupling[key] = coupling.get(key, 0.0) + value
+            elif first in index or second in index:
+                shunt[first if first in index else second] += value
+    if any(not phase for stage in mim for phase in stage):
+        raise ValueError("a stage of the core has a phase without its capacitor")
+    return mim, {"shunt": shunt, "coupling": [[a, b, value] for (a, b), value in sorted(coupling.items())]}
+
+
+def geometries(mim):
+    return sorted({size for stage in mim for phase in stage for size in phase})
+
+
+# DECK PARTS
+
+def mismatch_header(text):
+    """The corner's header with the kit's mismatch sections of the low-voltage MOS, rppd and cap_cmim."""
+    out, count = [], 0
+    for line in text.splitlines():
+        match = re.match(r"^(\.lib\s+\S*corner(?:MOSlv|RES|CAP)\.lib\s+)(\S+)\s*$", line)
+        if match:
+            section = match.group(2)
+            line = match.group(1) + (section if section.endswith("_mismatch") else section + "_mismatch")
+            count += 1
+        line = re.sub(r"^\.option\s+seed=\S+", f".option seed={MISMATCH_SEED}", line)
+        out.append(line)
+    if count != 3:
+        raise ValueError("the header must name one section each of cornerMOSlv, cornerRES and cornerCAP")
+    if not any(line.startswith(".option seed=") for line in out):
+        out.append(f".option seed={MISMATCH_SEED}")
+    return "\n".join(out) + "\n"
+
+
+def gate_buses(vtune, code):
+    levels = [vtune] + [vtune if code >= bus else 0.0 for bus in (1, 2, 3)]
+    return "\n".join(f"vg{bus} g{bus} 0 dc {level:.6f}" for bus, level in enumerate(levels))
+
+
+def tunable_cells():
+    return "".join(smallsignal.cell_text(f"sasir_rtune{stage}") for stage in (1, 2, 3))
+
+
+def bias_lines():
+    # The bias is common to the four phases in the IP, so its noise is held off
+    # the blocks' own by large capacitors.
+    return """vsupply vdd 0 dc {vdd}
+ven en 0 dc {vdd}
+xbias vdd 0 en vbn vbp sasir_bias
+cbn vbn 0 1u
+cbp vbp 0 1u"""
+
+
+def wrdata(name, vectors):
+    return f"wrdata {name} " + " ".join(vectors)
+
+
+def echo(names):
+    return [f'echo "{name} = $&{name}"' for name in names]
+
+
+def complex_lets(prefix, expression):
+    return [f"let {prefix}r = real({expression})", f"let {prefix}i = imag({expression})"]
+
+
+# NOMINAL BLOCKS
+
+def block_deck(env, settled, code, sizes):
+    s, vtune = settled["s_v"], settled["vtune_v"]
+    low, high, points = BLOCK_FREQUENCIES
+    sweep = f"lin {points} {low:g} {high:g}"
+    netlist = [f"* SASIR model: block values at {os.environ.get('SIGNOFF_CORNER', 'one corner')}",
+               f".include {env['header']}", f".include {env['netlist']}", tunable_cells(), bias_lines(),
+               "", "* GATE BUSES AT THE CODE", gate_buses(vtune, code)]
+    control = [".control", "set wr_singlescale", "set wr_vecnames", "op",
+               f"let vtune_step = {VTUNE_STEP}"]
+
+    # TUNABLE RESISTORS
+    for stage in (1, 2, 3):
+        netlist += [
+            "", f"* STAGE {stage}: TWO-PORT, NOISE AND DC",
+            f"xra{stage} ra{stage} rb{stage} g0 g1 g2 g3 0 sasir_rtune{stage}",
+            f"vra{stage} ra{stage} 0 dc {s:.6f} ac 1",
+            f"vrb{stage} rb{stage} 0 dc {s:.6f} ac 0",
+            f"xrn{stage} rn{stage} rm{stage} g0 g1 g2 g3 0 sasir_rtune{stage}",
+            f"vrn{stage} rm{stage} 0 dc {s:.6f} ac 1",
+            f"rrn{stage} rn{stage} rm{stage} 1e12 noisy=0",
+            f"vsense{stage} rd rk{stage} dc 0",
+            f"xrd{stage} rk{stage} rdb g0 g1 g2 g3 0 sasir_rtune{stage}",
+            f"xrv{stage} rv{stage} rw{stage} g0 g1 g2 g3 0 sasir_rtune{stage}",
+            f"vrv{stage} rv{stage} 0 dc {s + 0.001:.6f}",
+            f"vrw{stage} rw{stage} 0 dc {s - 0.001:.6f}",
+        ]
+    netlist += ["vrc rc 0 dc %.6f" % s, "vrd rd rc dc 0", "erd rdb rc rc rd 1"]
+    control += [f"let g{stage}_dc = -i(vrv{stage}) / 0.002" for stage in (1, 2, 3)]
+    control += echo(f"g{stage}_dc" for stage in (1, 2, 3))
+
+    # CAPACITORS
+    netlist += ["", "* CORE CAPACITORS, ONE OF EACH SIZE"]
+    for index, (width, length) in enumerate(sizes):
+        netlist += [f"xcap{index} cap{index} 0 cap_cmim w={width * 1e6:.4f}u l={length * 1e6:.4f}u",
+                    f"vcap{index} cap{index} 0 dc 0 ac 1"]
+
+    # FOLLOWER
+    netlist += ["", "* FOLLOWER: OPEN-CIRCUIT GAIN, OUTPUT ADMITTANCE, NOISE AND DC",
+                f"xfa vdd 0 fga foa vbn sasir_follower", f"vfga fga 0 dc {INPUT_CM} ac 1",
+                f"xfz vdd 0 fgz foz vbn sasir_follower", f"vfgz fgz 0 dc {INPUT_CM}",
+                "ifz 0 foz dc 0 ac 1",
+                f"xfd vdd 0 fgd fod vbn sasir_follower",
+                f"vfx fgd 0 dc {INPUT_CM}",
+                f"efd fdc 0 fgd 0 {FOLLOWER_SLOPE}",
+                f"vfo0 fdo fdc dc {s - FOLLOWER_SLOPE * INPUT_CM:.6f}",
+                "vfd fod fdo dc 0"]
+
+    # SUMMING PAIRS
+    netlist += ["", "* SUMMING PAIRS AT THE FILTER COMMON MODE, 1 PF ON EACH OUTPUT",
+                "xsum vdd 0 sip sin sqp sqn sop son vbp sasir_sum", "csop sop 0 1p", "cson son 0 1p",
+                f"vsc scm 0 dc {s:.6f}", "vsd sdi 0 dc 0 ac 1", "vsq sdq 0 dc 0 ac 0",
+                "eip sip scm sdi 0 0.5", "ein sin scm sdi 0 -0.5",
+                "eqp sqp scm sdq 0 0.5", "eqn sqn scm sdq 0 -0.5"]
+
+    control += [f"ac {sweep}"]
+    for stage in (1, 2, 3):
+        control += complex_lets(f"y11s{stage}", f"-i(vra{stage})") + complex_lets(f"y21s{stage}", f"-i(vrb{stage})")
+    for index in range(len(sizes)):
+        control += complex_lets(f"cap{index}", f"-i(vcap{index})")
+    control += complex_lets("fgain", "v(foa)") + complex_lets("fzout", "v(foz)")
+    control += complex_lets("sgain", "v(sop) - v(son)") + complex_lets("syin", "-i(eip) / v(sip)")
+    control += [wrdata("blocks_ac.dat", [f"y{kind}s{stage}{part}" for stage in (1, 2, 3) for kind in ("11", "21")
+                                         for part in "ri"]
+                       + [f"cap{index}{part}" for index in range(len(sizes)) for part in "ri"]
+                       + [f"{name}{part}" for name in ("fgain", "fzout", "sgain", "syin") for part in "ri"])]
+    control += ["alter vsd acmag=0", "alter vsq acmag=1", f"ac {sweep}"]
+    control += complex_lets("qgain", "v(sop) - v(son)") + [wrdata("sum_q.dat", ["qgainr", "qgaini"])]
+    control += ["alter vsq acmag=0", "alter vsd acmag=1"]
+
+    # NOISE
+    # After a noise run the current plot is the integrated noise, and the
+    # spectrum is the plot before it.
+    for stage in (1, 2, 3):
+        control += [f"noise v(rn{stage}) vrn{stage} {sweep}", "setplot previous",
+                    f"wrdata noise_r{stage}.dat onoise_spectrum"]
+    control += [f"noise v(foa) vfga {sweep}", "setplot previous", "wrdata noise_follower.dat inoise_spectrum"]
+    control += [f"noise v(sop, son) vsd {sweep}", "setplot previous", "wrdata noise_sum.dat onoise_spectrum"]
+
+    # DC SWEEPS
+    control += [
+        f"dc vrd -{ACROSS_V / 2} {ACROSS_V / 2} 0.02 vrc {s - CENTRE_V:.6f} {s + CENTRE_V:.6f} 0.05",
+        "let across = v(rd) - v(rdb)", f"let centre = (v(rd) + v(rdb)) / 2 - {s:.6f}",
+        wrdata("resistor_dc.dat", ["across", "centre"] + [f"i(vsense{stage})" for stage in (1, 2, 3)]),
+        f"dc vfd -0.06 0.06 0.015 vfx {INPUT_CM - GATE_V:.6f} {INPUT_CM + GATE_V:.6f} 0.05",
+        f"let gate = v(fgd) - {INPUT_CM}", f"let output = v(fod) - {s:.6f}",
+        wrdata("follower_dc.dat", ["gate", "output", "i(vfd)"]),
+        f"dc vsd -{SUM_V} {SUM_V} {SUM_STEP_V} vsq -{SUM_V} {SUM_V} {SUM_STEP_V}",
+        "let in_i = v(sip) - v(sin)", "let in_q = v(sqp) - v(sqn)", "let output = v(sop) - v(son)",
+        wrdata("sum_dc.dat", ["in_i", "in_q", "output"]),
+    ]
+
+    # GATE-VOLTAGE SENSITIVITY
+    control += ["alter vg0 dc = %.6f" % (vtune + VTUNE_STEP)] + [
+        f"alter vg{bus} dc = {vtune + VTUNE_STEP:.6f}" for bus in (1, 2, 3) if code >= bus]
+    control += ["op"] + [f"let g{stage}_up = -i(vrv{stage}) / 0.002" for stage in (1, 2, 3)]
+    control += echo(f"g{stage}_up" for stage in (1, 2, 3))
+    control += [".endc", ".end"]
+    return "\n".join(netlist + [""] + control) + "\n"
+
+
+def fit(columns, order=3):
+    """Least-squares polynomial in one or two inputs (all columns but the last), as {(p, q): c}."""
+    inputs = [np.asarray(column, dtype=float) for column in columns[:-1]]
+    target = np.asarray(columns[-1], dtype=float)
+    if len(inputs) == 1:
+        inputs.append(np.zeros_like(inputs[0]))
+    powers = [(p, q) for total in range(order + 1) for p in range(total + 1) for q in [total - p]]
+    basis = np.column_stack([inputs[0] ** p * inputs[1] ** q for p, q in powers])
+    coefficients, *_ = np.linalg.lstsq(basis, target, rcond=None)
+    return {powers[k]: float(coefficients[k]) for k in range(len(powers))}
+
+
+def lumped(admittance, frequency):
+    """Conductance and capacitance of an admittance sampled over the band."""
+    omega = 2 * np.pi * frequency
+    return float(np.mean(admittance.real)), float(np.mean(admittance.imag / omega))
+
+
+def block_values(folder, log, sizes, temperature):
+    ac = measure.read_wrdata(Path(folder, "blocks_ac.dat"))
+    frequency = ac["frequency"]
+
+    def phasor(name):
+        return ac[f"{name}r"] + 1j * ac[f"{name}i"]
+
+    four_kt = 4 * model.BOLTZMANN * (temperature + 273.15)
+    values = {"stages": [], "capacitors": {}}
+    for stage in (1, 2, 3):
+        y11, y21 = phasor(f"y11s{stage}"), phasor(f"y21s{stage}")
+        conductance, series = lumped(-y21, frequency)
+        _, shunt = lumped(y11 + y21, frequency)
+        noise = measure.read_wrdata(Path(folder, f"noise_r{stage}.dat"))
+        port = np.interp(noise["frequency"], frequency, np.real(1 / y11))
+        excess = float(np.mean(noise["onoise_spectrum"] ** 2 / (four_kt * port)))
+        dc, up = smallsignal.found(log, f"g{stage}_dc"), smallsignal.found(log, f"g{stage}_up")
+        values["stages"].append({"conductance": conductance, "series_capacitance": series,
+                                 "shunt_capacitance": max(shunt, 0.0), "noise_excess": excess,
+                                 "dc_conductance": dc, "vtune_sensitivity": (up / dc - 1) / VTUNE_STEP})
+    for index, size in enumerate(sizes):
+        _, values["capacitors"][size] = lumped(phasor(f"cap{index}"), frequency)
+
+    gain, output = phasor("fgain"), 1 / phasor("fzout")
+    output_conductance, output_capacitance = lumped(output, frequency)
+    at_centre = int(np.argmin(np.abs(frequency - 2e6)))
+    follower_noise = measure.read_wrdata(Path(folder, "noise_follower.dat"))
+    values["follower"] = {"transconductance": gain[at_centre] * output[at_centre],
+                          "output_conductance": output_conductance, "output_capacitance": output_capacitance,
+                          "noise_frequency": follower_noise["frequency"].tolist(),
+                          "noise_density": follower_noise["inoise_spectrum"].tolist()}
+
+    quadrature = measure.read_wrdata(Path(folder, "sum_q.dat"))
+    sum_noise = measure.read_wrdata(Path(folder, "noise_sum.dat"))
+    _, input_capacitance = lumped(phasor("syin"), frequency)
+    values["sum"] = {"gain": phasor("sgain")[at_centre],
+                     "gain_q": (quadrature["qgainr"] + 1j * quadrature["qgaini"])[at_centre],
+                     "input_capacitance": input_capacitance,
+                     "noise_frequency": sum_noise["frequency"].tolist(),
+                     "noise_density": sum_noise["onoise_spectrum"].tolist()}
+
+    # POLYNOMIALS
+    sweep = measure.read_wrdata(Path(folder, "resistor_dc.dat"))
+    for stage in (1, 2, 3):
+        terms = fit([sweep["across"], sweep["centre"], sweep[f"i(vsense{stage})"]])
+        values["stages"][stage - 1]["current"] = {powers: value for powers, value in terms.items() if sum(powers) >= 2}
+    sweep = measure.read_wrdata(Path(folder, "follower_dc.dat"))
+    terms = fit([sweep["gate"], sweep["output"], sweep["i(vfd)"]])
+    values["follower"]["current"] = {powers: value for powers, value in terms.items() if sum(powers) >= 2}
+    sweep = measure.read_wrdata(Path(folder, "sum_dc.dat"))
+    values["sum"]["table"] = sum_table(sweep)
+    return values
+
+
+def sum_table(sweep):
+    """The summing pairs' DC output on the grid of both inputs, rows along in_q."""
+    in_i, in_q = np.unique(np.round(sweep["in_i"], 9)), np.unique(np.round(sweep["in_q"], 9))
+    if in_i.size * in_q.size != sweep["output"].size:
+        raise ValueError("the summing pairs' DC sweep is not a whole grid")
+    output = sweep["output"].reshape(in_q.size, in_i.size)
+    if not np.allclose(sweep["in_i"].reshape(output.shape)[0], in_i, atol=1e-6):
+        raise ValueError("the summing pairs' DC sweep does not run along in_i first")
+    return {"in_i": in_i.tolist(), "in_q": in_q.tolist(), "output": output.tolist()}
+
+
+# MISMATCH DRAWS
+
+def mismatch_decks(env, settled, code, sizes):
+    """Two decks, so that each solves its operating point once: the resistors and loops, then the AC draws."""
+    s, vtune = settled["s_v"], settled["vtune_v"]
+    header = Path(env["dir"], "header_mismatch.spice")
+    header.write_text(mismatch_header(Path(env["header"]).read_text()))
+    top = [f".include {header}", f".include {env['netlist']}", bias_lines()]
+
+    # RESISTORS AND LOOPS
+    netlist = [f"* SASIR model: {COPIES} mismatch draws of each tunable resistor and {LOOPS} of the tuning loop",
+               *top, tunable_cells(), smallsignal.cell_text("sasir_scres_avg", "bench/fixture"),
+               smallsignal.cell_text("sasir_tune"), gate_buses(vtune, code),
+               f"vrp rp 0 dc {s + 0.005:.6f}", f"vrm rm 0 dc {s - 0.005:.6f}",
+               "", "* TUNING LOOPS ON THE FILTER COMMON MODE, AVERAGED SWITCHED CAPACITOR",
+               f"vlf lf 0 dc {s:.6f}", "vphi phi 0 dc 0"]
+    netlist += [f"vle{bit} le{bit} 0 dc {{vdd * {int(code >= bit)}}}" for bit in (1, 2, 3)]
+    control, names = [".control", "op"], []
+    for copy in range(COPIES):
+        for stage in (1, 2, 3):
+            netlist += [f"vm{stage}_{copy} rp m{stage}_{copy} dc 0",
+                        f"xm{stage}_{copy} m{stage}_{copy} rm g0 g1 g2 g3 0 sasir_rtune{stage}"]
+            control.append(f"let r{stage}_{copy} = -0.01 / i(vm{stage}_{copy})")
+            names.append(f"r{stage}_{copy}")
+    for copy in range(LOOPS):
+        netlist.append(f"xt_{copy} vdd 0 lf lf lf lf t0_{copy} t1_{copy} t2_{copy} t3_{copy} tv_{copy} ts_{copy} "
+                       f"phi phi le1 le2 le3 tok_{copy} tmore_{copy} tless_{copy} vbn vbp sasir_tune")
+        control.append(f"let vt_{copy} = v(tv_{copy})")
+        names.append(f"vt_{copy}")
+    resistors = "\n".join(netlist + ["", *control, *echo(names), ".endc", ".end"]) + "\n"
+
+    # CAPACITORS, FOLLOWERS AND SUMMING PAIRS
+    # Each draw has one summing cell driven on its I pair and one on its Q pair.
+    netlist = [f"* SASIR model: {COPIES} mismatch draws of each capacitor, follower and summing pair", *top,
+               f"vfg fg 0 dc {INPUT_CM} ac 1", f"vsc scm 0 dc {s:.6f}", "vsd sdi 0 dc 0 ac 1",
+               "eip sip scm sdi 0 0.5", "ein sin scm sdi 0 -0.5"]
+    control, names = [".control", "ac lin 1 2meg 2meg"], []
+    for copy in range(COPIES):
+        netlist += ["", f"* DRAW {copy}"]
+        for index, (width, length) in enumerate(sizes):
+            netlist += [f"xc{index}_{copy} c{index}_{copy} 0 cap_cmim w={width * 1e6:.4f}u l={length * 1e6:.4f}u",
+                        f"vc{index}_{copy} c{index}_{copy} 0 dc 0 ac 1"]
+            control.append(f"let c{index}_{copy} = imag(-i(vc{index}_{copy})) / (2 * pi * 2e6)")
+            names.append(f"c{index}_{copy}")
+        netlist += [f"xf_{copy} vdd 0 fg fo_{copy} vbn sasir_follower",
+                    f"xsi_{copy} vdd 0 sip sin scm scm ip_{copy} in_{copy} vbp sasir_sum",
+                    f"xsq_{copy} vdd 0 scm scm sip sin qp_{copy} qn_{copy} vbp sasir_sum"]
+        netlist += [f"c{node}_{copy} {node}_{copy} 0 1p" for node in ("ip", "in", "qp", "qn")]
+        control += (complex_lets(f"f_{copy}", f"v(fo_{copy})") + complex_lets(f"si_{copy}", f"v(ip_{copy}) - v(in_{copy})")
+                    + complex_lets(f"sq_{copy}", f"v(qp_{copy}) - v(qn_{copy})"))
+        names += [f"{name}_{copy}{part}" for name in ("f", "si", "sq") for part in "ri"]
+    draws = "\n".join(netlist + ["", *control, *echo(names), ".endc", ".end"]) + "\n"
+    return resistors, draws
+
+
+def relative_sigma(values):
+    values = np.asarray(values)
+    if values.size < 2 or not np.all(np.isfinite(values)) or np.any(values == 0):
+        raise ValueError("a spread needs two or more finite, nonzero draws")
+    return float(np.std(values, ddof=1) / abs(np.mean(values)))
+
+
+def mismatch_values(log, sizes):
+    def draws(pattern, count):
+        return np.array([smallsignal.found(log, pattern.format(copy)) for copy in range(count)])
+
+    def phasors(pattern):
+        return draws(pattern + "r", COPIES) + 1j * draws(pattern + "i", COPIES)
+
+    follower = phasors("f_{}")
+    pairs = np.concatenate([phasors("si_{}"), phasors("sq_{}")])
+    return {
+        "conductance_sigma": [relative_sigma(1 / draws(f"r{stage}_{{}}", COPIES)) for stage in (1, 2, 3)],
+        "capacitor_sigma": {size: relative_sigma(draws(f"c{index}_{{}}", COPIES)) for index, size in enumerate(sizes)},
+        "follower_gain_sigma": relative_sigma(np.abs(follower)),
+        "follower_phase_sigma_deg": float(np.std(np.degrees(np.angle(follower)), ddof=1)),
+        "sum_gain_sigma": relative_sigma(np.abs(pairs)),
+        "vtune_sigma": float(np.std(draws("vt_{}", LOOPS), ddof=1)),
+    }
+
+
+# SPREAD FILE
+
+def stage_capacitance(sizes, capacitors, sigmas):
+    """Value and relative sigma of a phase's capacitor made of the given instances."""
+    values = np.array([capacitors[size] for size in sizes])
+    spread = np.sqrt(np.sum((values * np.array([sigmas[size] for size in sizes])) ** 2))
+    return float(values.sum()), float(spread / values.sum())
+
+
+def spread_file(corner, temperature, code, settled, blocks, draws, mim, wiring):
+    stages = []
+    for index, (block, phases) in enumerate(zip(blocks["stages"], mim)):
+        per_phase = [stage_capacitance(sizes, blocks["capacitors"], draws["capacitor_sigma"]) for sizes in phases]
+        stages.append({
+            "conductance": block["conductance"], "series_capacitance": block["series_capacitance"],
+            "shunt_capacitance": block["shunt_capacitance"],
+            "capacitance": [value for value, _ in per_phase],
+            "conductance_sigma": draws["conductance_sigma"][index],
+            "capacitance_sigma": max(sigma for _, sigma in per_phase),
+            "noise_excess": block["noise_excess"],
+            "current": {f"{p}{q}": value for (p, q), value in block["current"].items()},
+            "current_range_v": [ACROSS_V, CENTRE_V],
+        })
+
+    # The loop holds the replica, a copy of R3, so a draw's gate-voltage error
+    # moves every stage as it moves R3.
+    loop_sigma = abs(draws["vtune_sigma"] * blocks["stages"][2]["vtune_sensitivity"])
+    follower, summing = blocks["follower"], blocks["sum"]
+    return {
+        "format": model.FORMAT, "corner": corner, "temperature_c": temperature, "code": code,
+        "vtune_v": settled["vtune_v"], "s_v": settled["s_v"],
+        "loop": {"fcr": settled["fcr"], "drop_v": settled["drop_v"], "sigma": loop_sigma,
+                 "vtune_sigma_v": draws["vtune_sigma"],
+                 "vtune_sensitivity": [stage["vtune_sensitivity"] for stage in blocks["stages"]]},
+        "stages": stages,
+        "follower": {
+            "transconductance": [follower["transconductance"].real, follower["transconductance"].imag],
+            "output_conductance": follower["output_conductance"],
+            "output_capacitance": follower["output_capacitance"],
+            "gain_sigma": draws["follower_gain_sigma"], "phase_sigma_deg": draws["follower_phase_sigma_deg"],
+            "noise_frequency": follower["noise_frequency"], "noise_density": follower["noise_density"],
+            "current": {f"{p}{q}": value for (p, q), value in follower["current"].items()},
+            "current_range_v": GATE_V,
+        },
+        "sum": {
+            "gain": [summing["gain"].real, summing["gain"].imag],
+            "gain_q": [summing["gain_q"].real, summing["gain_q"].imag],
+            "input_capacitance": summing["input_capacitance"], "gain_sigma": draws["sum_gain_sigma"],
+            "noise_frequency": summing["noise_frequency"], "noise_density": summing["noise_density"],
+            "table": summing["table"],
+        },
+        "wiring": wiring,
+    }
+
+
+# TUNE TRANSIENT
+
+def settle(env, code):
+    """Settled values of the clocked loop at the code, from a transient with the real switched capacitor."""
+    deck = crossing.expand(TUNE_DECK, env["header"], env["netlist"], {"code": code})
+    log = smallsignal.simulate(deck, env["dir"], "tune")
+    settled = {name: smallsignal.found(log, name) for name in ("fcr", "drift_pct", "drop_v", "vtune_v", "s_v")}
+    if abs(settled["drift_pct"]) > DRIFT_PCT:
+        raise RuntimeError(f"the tune transient has not settled: R_rep still moved {settled['drift_pct']:.3f}% "
+                           "in its last microsecond")
+    return settled
+
+
+# SIMULATIONS
+
+def spreads(env, corner, temperature):
+    """Every block simulation of the model at one corner; writes spreads.json in the run folder."""
+    folder = env["dir"]
+    log = smallsignal.simulate(smallsignal.small_signal_deck(env, "\n".join(smallsignal.set_code(code)
+                                                                         for code in smallsignal.CODES)),
+                               folder, "search")
+    code = smallsignal.search(smallsignal.states(log))
+    settled = settle(env, code)
+
+    mim, wiring = core_capacitors(Path(env["netlist"]).read_text())
+    sizes = geometries(mim)
+    log = smallsignal.simulate(block_deck(env, settled, code, sizes), folder, "blocks")
+    blocks = block_values(folder, log, sizes, temperature)
+    decks = mismatch_decks(env, settled, code, sizes)
+    log = "".join(smallsignal.simulate(deck, folder, name) for deck, name in zip(decks, ("mismatch_dc", "mismatch_ac")))
+    draws = mismatch_values(log, sizes)
+
+    data = spread_file(corner, temperature, code, settled, blocks, draws, mim, wiring)
+    path = Path(folder, "spreads.json")
+    path.write_text(json.dumps(data, indent=1) + "\n")
+    return path, settled, code
+
+
+# TRANSISTOR AC
+
+def transistor_deck(env, code, vtune):
+    low, high, count = model.BAND[0], model.BAND[-1], model.BAND.size
+    lines = [smallsignal.set_code(code), f"ac lin {count} {low:g} {high:g}"]
+    for label, phases in (("wanted", ()), ("image", ("alter vqp acphase=90", "alter vqn acphase=-90"))):
+        lines += list(phases)
+        if phases:
+            lines.append(f"ac lin {count} {low:g} {high:g}")
+        lines += complex_lets("out", "v(out_p) - v(out_n)") + complex_lets("pin", "v(in_ip) - v(in_in)")
+        lines.append(wrdata(f"ac_{label}.dat", ["outr", "outi", "pinr", "pini"]))
+    # The gate voltage is held where the clocked loop settled, so that the
+    # AC sees the transient's pole error and not the averaged capacitor's.
+    force = f"* GATE VOLTAGE OF THE TUNE TRANSIENT\nvforce xdut.vtune vss dc {vtune:.6f}\n"
+    return smallsignal.small_signal_deck(env, "\n".join(lines), extra=force)
+
+
+def transistor_rejection(folder):
+    """Rejection in dB at each frequency of the AC, as the irr bench takes it: output over input pins."""
+    wanted = measure.read_wrdata(Path(folder, "ac_wanted.dat"))
+    image = measure.read_wrdata(Path(folder, "ac_image.dat"))
+    if not np.array_equal(wanted["frequency"], image["frequency"]):
+        raise ValueError("the wanted and image AC runs have different sweeps")
+
+    def gain(run):
+        return np.abs(run["outr"] + 1j * run["outi"]) / np.abs(run["pinr"] + 1j * run["pini"])
+
+    return wanted["frequency"], chain.decibels(gain(wanted) / gain(image))
+
+
+def agreement(model_db, transistor_db):
+    return abs(float(model_db) - float(transistor_db))
+
+
+# BENCH
+
+SEEDS = 2000
+
+
+def bench(env):
+    corner = os.environ.get("SIGNOFF_CORNER", "")
+    temperature = float(os.environ["SIGNOFF_TEMP"])
+    path, settled, code = spreads(env, corner, temperature)
+    values = model.load_spreads(path)
+    summary, _, _ = model.figures(values, range(1, SEEDS + 1))
+
+    log = smallsignal.simulate(transistor_deck(env, code, settled["vtune_v"]), env["dir"], "ac")
+    forced = smallsignal.found(log, f"c{code}_vtune")
+    if abs(forced - settled["vtune_v"]) > 1e-4:
+        raise RuntimeError(f"the AC's gate voltage is {forced:.4f} V, not the transient's {settled['vtune_v']:.4f} V")
+    frequency, transistor = transistor_rejection(env["dir"])
+    tones = np.isin(np.round(frequency / 1e3), np.round(measure.TONES_HZ / 1e3))
+    if tones.sum() != measure.TONES_HZ.size:
+        raise RuntimeError("the AC sweep does not hold every tone of the irr bench")
+
+    figures = {
+        "code": code, "vtune_v": settled["vtune_v"], "fcr": settled["fcr"],
+        "loop_error_pct": summary["loop_error_pct"], "loop_sigma_pct": summary["loop_sigma_pct"],
+        "model_irr_min_db": summary["irr_min_nominal_db"], "model_irr_2m_db": summary["irr_2m_nominal_db"],
+        "ac_irr_min_db": float(transistor.min()),
+        "ac_irr_2m_db": float(transistor[np.argmin(np.abs(frequency - 2e6))]),
+        "ac_irr_tones_min_db": float(transistor[tones].min()),
+        "irr_agreement_db": agreement(summary["irr_min_nominal_db"], transistor.min()),
+        "irr_min_mean_db": summary["irr_min_mean_db"], "irr_min_worst_db": summary["irr_min_worst_db"],
+        "irr_2m_mean_db": summary["irr_2m_mean_db"], "irr_2m_worst_db": summary["irr_2m_worst_db"],
+        "noise_uvrms": summary["noise_uvrms"], "im3_dbc": summary["im3_dbc"],
+    }
+    for stage in (1, 2, 3):
+        figures[f"rc_error_stage{stage}_pct"] = summary[f"rc_error_stage{stage}_pct"]
+    return figures
+
+
+def by_hand_environment(corner, folder):
+    """Header and leaf netlist for a run outside signoff: the configured cells, the core as extracted."""
+    folder = Path(folder).resolve()
+    folder.mkdir(parents=True, exist_ok=True)
+    kit.spiceinit(folder)
+    header = folder / "header.spice"
+    header.write_text(kit.header(corner))
+    parts = []
+    for cell in kit.configured_cells():
+        if "extracted" in cell:
+            extracted = ROOT / cell["extracted"]
+            if not extracted.is_file():
+                raise RuntimeError(f"{extracted} is missing: run make extracted")
+            parts.append(extracted.read_text())
+        else:
+            schematic = cell["schematic"]
+            parts += [(ROOT / name).read_text() for name in ([schematic] if isinstance(schematic, str) else schematic)]
+    netlist = folder / "cells.spice"
+    netlist.write_text("\n".join(parts))
+    return {"header": str(header), "netlist": str(netlist), "dir": str(folder)}
+
+
+def spreads_by_hand(corner, folder):
+    env = by_hand_environment(corner, folder)
+    path, _, _ = spreads(env, corner, kit.corner(corner).temp)
+    return path
+
+
+def main(argv):
+    if len(argv) != 1:
+        print("usage: python3 -m sasir.modelbench (run by signoff)", file=sys.stderr)
+        return 2
+    for name, value in bench(smallsignal.environment()).items():
+        print(f"{name} = {value:.6g}")
+
+    # CPU TIME
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    print(f"cpu_s = {usage.ru_utime + usage.ru_stime:.2f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))
