@@ -170,8 +170,11 @@ def regulates(state):
 
 # SMALL-SIGNAL DECK
 
-def small_signal_deck(env, analysis):
-    """The whole IP on the averaged switched capacitor and the static logic, with probes in the loop."""
+def small_signal_deck(env, analysis, *, extra=""):
+    """The whole IP on the averaged switched capacitor and the static logic, with probes in the loop.
+
+    extra holds netlist lines of the bench's own, placed before the control section.
+    """
     tune = with_probes(cell_text("sasir_tune"), subcircuit_ports(Path(env["netlist"]).read_text()))
     parents = tune + cell_text("sasir_top")
     stand_ins = cell_text("sasir_scres_avg", "bench/fixture") + cell_text("sasir_ctrl_static", "bench/fixture")
@@ -194,7 +197,7 @@ rip srcip in_ip 2k noisy=0
 rqp srcqp in_qp 2k noisy=0
 rin srcin in_in 2k noisy=0
 rqn srcqn in_qn 2k noisy=0
-.control
+{extra}.control
 set wr_singlescale
 set wr_vecnames
 {analysis}
