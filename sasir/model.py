@@ -381,29 +381,41 @@ def statistics(values, tail=0.1):
 
 # NOISE
 
-def noise_density(spreads, frequency):
-    """Input-referred noise density in V/sqrt(Hz), as a differential I input, from every part's own noise."""
-    circuit = nominal(spreads)
+def input_noise(circuit, frequency, resistor_current, follower_density, sum_density):
+    """Input-referred density in V/sqrt(Hz), as a differential I input, of a circuit's noise sources.
+
+    resistor_current is the current density squared (A^2/Hz) of each tunable resistor (stages, 4),
+    follower_density the followers' input-referred density and sum_density the summing pairs'
+    output density, both at each frequency. The transfer of every source to the output comes
+    from one solution of the adjoint network.
+    """
     frequency = np.atleast_1d(frequency)
-    four_kt = 4 * BOLTZMANN * (spreads["temperature_c"] + 273.15)
     matrix = admittance(circuit, frequency)[0]
     pick = np.zeros(circuit.size, dtype=complex)
     pick[-4:] = circuit.weights[0]
     adjoint = np.linalg.solve(np.swapaxes(matrix, -1, -2),
                               np.broadcast_to(pick, (frequency.size, circuit.size))[..., None])[..., 0]
 
-    power = np.zeros(frequency.size)
-    for stage, values in enumerate(spreads["stages"]):
-        thermal = four_kt * values["conductance"] * values["noise_excess"]
+    power = np.asarray(sum_density, dtype=float) ** 2 * np.ones(frequency.size)
+    for stage in range(circuit.stages):
         for phase in range(4):
             across = adjoint[:, node(stage, phase)] - adjoint[:, node(stage + 1, phase)]
-            power += thermal * np.abs(across) ** 2
-    follower, summing = spreads["follower"], spreads["sum"]
-    follower_density = np.interp(frequency, follower["noise_frequency"], follower["noise_density"])
+            power += resistor_current[stage][phase] * np.abs(across) ** 2
     for phase in range(4):
-        power += np.abs(adjoint[:, phase] * circuit.transconductance[0, phase]) ** 2 * follower_density**2
-    power += np.interp(frequency, summing["noise_frequency"], summing["noise_density"]) ** 2
+        power += np.abs(adjoint[:, phase] * circuit.transconductance[0, phase]) ** 2 * np.asarray(follower_density) ** 2
     return np.sqrt(power) / np.abs(gain(circuit, frequency)[0])
+
+
+def noise_density(spreads, frequency):
+    """Input-referred noise density of the signal path: thermal noise of the tunable resistors (with
+    the excess that .noise found), the followers' and the summing pairs' own."""
+    frequency = np.atleast_1d(frequency)
+    four_kt = 4 * BOLTZMANN * (spreads["temperature_c"] + 273.15)
+    resistor = [[four_kt * stage["conductance"] * stage["noise_excess"]] * 4 for stage in spreads["stages"]]
+    follower, summing = spreads["follower"], spreads["sum"]
+    return input_noise(nominal(spreads), frequency, resistor,
+                       np.interp(frequency, follower["noise_frequency"], follower["noise_density"]),
+                       np.interp(frequency, summing["noise_frequency"], summing["noise_density"]))
 
 
 def noise_uvrms(spreads, band=NOISE_BAND):
@@ -586,7 +598,7 @@ def pole_errors(spreads):
     errors = []
     for stage, resistance, capacitance in zip(spreads["stages"], chain.RESISTANCES, chain.CAPACITANCES):
         rc = np.mean(stage["capacitance"]) / stage["conductance"]
-        errors.append(100 * (rc / (resistance * capacitance) - 1))
+        errors.append(float(100 * (rc / (resistance * capacitance) - 1)))
     return errors
 
 

@@ -39,7 +39,7 @@ xtune vdd 0 fip fqp fin fqn g0 g1 g2 g3 vtune s phi1 phi2 e1 e2 e3 clkok more le
 .control
 set num_threads=1
 save v(xtune.a) v(xtune.m) v(s) v(vtune) @n.xtune.xmia.nsg13_lv_pmos[ids]
-tran 1n 11u 0 2n
+tran 1n 13u 0 2n
 let csc = @c.xtune.xsc.xcsc.c1[capacitance]
 let drop = v(xtune.a) - v(xtune.m)
 let i0 = @n.xtune.xmia.nsg13_lv_pmos[ids]
@@ -47,12 +47,12 @@ let i0 = @n.xtune.xmia.nsg13_lv_pmos[ids]
 * SETTLED VALUES
 * The last microsecond is compared with the one before it, so that a loop
 * still moving is seen by the bench.
-meas tran drop_early avg drop from=9u to=10u
-meas tran i0_early avg i0 from=9u to=10u
-meas tran drop_v avg drop from=10u to=11u
-meas tran i0_a avg i0 from=10u to=11u
-meas tran vtune_v avg v(vtune) from=10u to=11u
-meas tran s_v avg v(s) from=10u to=11u
+meas tran drop_early avg drop from=11u to=12u
+meas tran i0_early avg i0 from=11u to=12u
+meas tran drop_v avg drop from=12u to=13u
+meas tran i0_a avg i0 from=12u to=13u
+meas tran vtune_v avg v(vtune) from=12u to=13u
+meas tran s_v avg v(s) from=12u to=13u
 let fcr = 8e6*csc*drop_v/i0_a
 let drift_pct = 100*((drop_v/i0_a)/(drop_early/i0_early) - 1)
 echo "fcr = $&fcr"

@@ -1,0 +1,237 @@
+import copy
+import json
+import math
+
+import numpy as np
+import pytest
+
+from sasir import chain, model
+
+CASE = "tests/cases/model_spreads.json"
+IDEAL = 1e6  # siemens of a follower that is all but an ideal source
+
+
+def ideal(resistances, capacitances, load=0.0, output_conductance=IDEAL, follower_gains=(1, 1, 1, 1)):
+    stages = len(resistances)
+    return model.Circuit(
+        conductance=np.array([[[1 / r] * 4 for r in resistances]]),
+        series_capacitance=np.zeros((1, stages, 4)),
+        shunt_capacitance=np.zeros(stages),
+        capacitance=np.array([[[c] * 4 for c in capacitances]]),
+        transconductance=output_conductance * np.array([follower_gains], dtype=complex),
+        output_conductance=output_conductance, output_capacitance=0.0,
+        wiring=np.zeros((4 * (stages + 1),) * 2), load=load,
+        weights=np.array([[1, 1, -1, -1]], dtype=complex))
+
+
+def spreads():
+    return model.load_spreads(CASE)
+
+
+# SINGLE STAGE AND CASCADE
+
+def test_single_stage_is_the_textbook_result():
+    resistance, capacitance = 16e3, 9.21e-12
+    pole = chain.pole(resistance, capacitance)
+    frequency = np.array([0.5e6, 1.5e6, 2e6, 3e6])
+    rejection = model.rejection(ideal([resistance], [capacitance]), frequency)[0]
+    assert rejection == pytest.approx((pole + frequency) / np.abs(pole - frequency), rel=1e-6)
+
+
+def test_single_stage_is_infinite_at_the_pole():
+    resistance, capacitance = 16e3, 9.21e-12
+    pole = chain.pole(resistance, capacitance)
+    assert model.rejection(ideal([resistance], [capacitance]), [pole])[0, 0] > 1e9
+
+
+def test_cascade_with_load_and_source_matches_the_chain_matrix():
+    frequency = np.linspace(1e6, 3e6, 9)
+    circuit = ideal(chain.RESISTANCES, chain.CAPACITANCES, load=0.1e-12, output_conductance=1 / 700)
+    expected = chain.rejection(frequency, source=700.0, load_capacitance=0.1e-12)
+    assert model.rejection(circuit, frequency)[0] == pytest.approx(expected, rel=1e-6)
+
+
+# KNOWN ERRORS
+
+def test_common_pole_error_costs_what_the_chain_matrix_says():
+    circuit = ideal(chain.RESISTANCES, chain.CAPACITANCES, load=0.1e-12)
+    slow = model.replace(circuit, conductance=circuit.conductance / 1.022)
+    lowest = chain.decibels(model.rejection(slow, model.BAND)[0]).min()
+    expected = chain.decibels(chain.rejection(model.BAND, resistances=[r * 1.022 for r in chain.RESISTANCES],
+                                              load_capacitance=0.1e-12)).min()
+    assert lowest == pytest.approx(expected, abs=1e-6)
+    assert 42.8 < lowest < 43.8  # about 2.6 dB below the ideal 46.0 dB
+
+
+@pytest.mark.parametrize("error", [0.04, -0.04])
+def test_one_follower_gain_error_sets_the_rejection_at_the_pole(error):
+    # An input imbalance e on one phase carries e/4 of the image into the wanted sequence.
+    resistance, capacitance = 16e3, 9.21e-12
+    circuit = ideal([resistance], [capacitance], follower_gains=(1 + error, 1, 1, 1))
+    rejection = model.rejection(circuit, [chain.pole(resistance, capacitance)])[0, 0]
+    assert rejection == pytest.approx((1 + error / 4) / abs(error / 4), rel=1e-6)
+
+
+def test_loop_error_moves_every_resistor_of_a_draw_alike():
+    values = spreads()
+    for stage in values["stages"]:
+        stage["conductance_sigma"] = 0.0
+    values["loop"]["sigma"] = 0.01
+    draws = model.drawn(values, range(1, 401))
+    ratio = draws.conductance / model.nominal(values).conductance
+    assert np.allclose(ratio, ratio[:, :1, :1])
+    assert np.std(1 / ratio[:, 0, 0]) == pytest.approx(0.01, rel=0.15)
+
+
+def test_a_draw_does_not_depend_on_how_many_are_made():
+    values = spreads()
+    assert np.array_equal(model.drawn(values, [7]).conductance[0], model.drawn(values, range(1, 10)).conductance[6])
+
+
+# NOISE
+
+def test_noise_of_one_stage_of_known_resistors():
+    # Inputs held by ideal sources, so each output sees R in parallel with C,
+    # and four such nodes add at the output: e^2 = 8 k T G / (G + w C)^2.
+    resistance, capacitance, temperature = 16e3, 9.21e-12, 300.0
+    four_kt = 4 * model.BOLTZMANN * temperature
+    frequency = np.array([1e6, 2e6, 3e6])
+    density = model.input_noise(ideal([resistance], [capacitance]), frequency,
+                                [[four_kt / resistance] * 4], np.zeros(3), np.zeros(3))
+    conductance, omega = 1 / resistance, 2 * np.pi * frequency
+    expected = np.sqrt(2 * four_kt * conductance) / (conductance + omega * capacitance)
+    assert density == pytest.approx(expected, rel=1e-6)
+
+
+def test_follower_noise_is_referred_to_the_input_unchanged():
+    frequency = np.array([2e6])
+    circuit = ideal(chain.RESISTANCES, chain.CAPACITANCES, load=0.1e-12)
+    density = model.input_noise(circuit, frequency, np.zeros((3, 4)), [5e-9], [0.0])
+    # Four followers of 5 nV/rtHz, against the I pair's differential input.
+    assert density[0] == pytest.approx(5e-9, rel=0.3)
+    assert density[0] > 2.5e-9
+
+
+# INTERMODULATION
+
+def test_cubic_of_two_tones_gives_three_quarters_at_the_product():
+    amplitude, cubic = 0.1, 0.5
+    tone = {(1, 0): amplitude / 2, (-1, 0): amplitude / 2, (0, 1): amplitude / 2, (0, -1): amplitude / 2}
+    zero = {key: 0.0 for key in tone}
+    current = model.polynomial_current({(3, 0): cubic}, tone, zero, {(0, 0): 0.0}, {(0, 0): 0.0}, {(2, -1)})
+    # Two-sided, so the peak amplitude is twice the line: (3/4) c A^3.
+    assert 2 * current[(2, -1)] == pytest.approx(0.75 * cubic * amplitude**3)
+
+
+def test_summing_pairs_cubic_gives_its_known_im3():
+    values = spreads()
+    for stage in values["stages"]:
+        stage["current"] = {}
+    values["follower"]["current"] = {}
+    axis = np.linspace(-0.45, 0.45, 37)
+    values["sum"]["table"].update(in_i=axis, in_q=axis)
+    in_i, in_q = np.meshgrid(axis, axis)
+    slope, cubic = 0.65, -0.2
+    values["sum"]["table"]["output"] = slope * (in_i + in_q) + cubic * (in_i**3 + in_q**3)
+
+    circuit = model.nominal(values)
+    drive = np.zeros(circuit.size, dtype=complex)
+    drive[:4] = circuit.transconductance[0] * 0.05 * model.sequence(chain.WANTED)
+    lines = []
+    for frequency in model.TONES:
+        voltages = np.linalg.solve(model.admittance(circuit, [frequency])[0, 0], drive)
+        lines.append(abs(voltages[-4] - voltages[-2]))
+    # A cubic makes (3/4) c a1^2 a2 of tones a1, a2, and compresses the tone a1
+    # to s a1 + c (3/4 a1^3 + 3/2 a1 a2^2). The lines are two-sided, half the peak.
+    first, second = [2 * line for line in lines]
+    tone = slope * first + cubic * (0.75 * first**3 + 1.5 * first * second**2)
+    expected = 20 * math.log10(0.75 * abs(cubic) * first**2 * second / abs(tone))
+    assert model.intermodulation(values, amplitude=0.1) == pytest.approx(expected, abs=0.2)
+
+
+def test_tones_beyond_a_fitted_range_stop_the_model():
+    with pytest.raises(ValueError, match="beyond"):
+        model.intermodulation(spreads(), amplitude=0.2)
+
+
+# DISTRIBUTION
+
+@pytest.mark.parametrize("values", [[50.0, 40.0, 45.0], [40.0, 50.0, 45.0], [45.0, 50.0, 40.0]])
+def test_worst_draw_is_the_lowest_in_any_order(values):
+    assert model.statistics(values)["worst"] == 40.0
+
+
+def test_statistics_refuse_a_draw_that_is_not_a_number():
+    with pytest.raises(ValueError):
+        model.statistics([45.0, float("nan")])
+
+
+def test_distribution_of_the_case():
+    lowest, centre = model.distribution(spreads(), range(1, 41))
+    assert lowest.shape == centre.shape == (40,)
+    assert np.all(lowest <= centre)
+    assert 43 < lowest.mean() < 47
+
+
+def test_results_keep_the_datasheet_format(tmp_path):
+    values = spreads()
+    seeds = list(range(1, 6))
+    summary, lowest, centre = model.figures(values, seeds)
+    model.write_results(tmp_path, summary, lowest, centre, seeds)
+    lines = (tmp_path / "draws.csv").read_text().splitlines()
+    assert lines[0] == "seed,irr_min_db,irr_2m_db"
+    assert len(lines) == 6 and lines[1].startswith("1,")
+    assert json.loads((tmp_path / "summary.json").read_text())["seeds"] == 5
+
+
+# SPREAD FILE
+
+def test_case_loads():
+    values = spreads()
+    assert values["code"] == 2 and len(values["stages"]) == 3
+
+
+def test_truncated_spread_file_fails(tmp_path):
+    text = open(CASE).read()
+    path = tmp_path / "cut.json"
+    path.write_text(text[: len(text) // 2])
+    with pytest.raises(model.SpreadError, match="truncated or garbled"):
+        model.load_spreads(path)
+
+
+def test_garbled_spread_file_fails(tmp_path):
+    path = tmp_path / "garbled.json"
+    path.write_text(open(CASE).read().replace('"conductance":', '"conductance";', 1))
+    with pytest.raises(model.SpreadError, match="truncated or garbled"):
+        model.load_spreads(path)
+
+
+def test_missing_spread_file_fails(tmp_path):
+    with pytest.raises(model.SpreadError, match="cannot read"):
+        model.load_spreads(tmp_path / "none.json")
+
+
+@pytest.mark.parametrize("change, message", [
+    (lambda data: data["stages"][1].pop("conductance"), "stage 2 lacks conductance"),
+    (lambda data: data["stages"][0].__setitem__("conductance", -1e-5), "must be positive"),
+    (lambda data: data["stages"][2].__setitem__("capacitance", [1e-12] * 3), "must hold 4 values"),
+    (lambda data: data["loop"].__setitem__("sigma", "0.002"), "not a finite number"),
+    (lambda data: data.__setitem__("format", "other"), "not a spread file"),
+    (lambda data: data["wiring"]["shunt"].pop("s2qn"), "every node"),
+    (lambda data: data["follower"]["current"].__setitem__("41", 1.0), "not two powers"),
+    (lambda data: data["sum"]["table"]["output"].pop(), "one output row per in_q"),
+])
+def test_spread_file_with_a_bad_entry_fails(tmp_path, change, message):
+    data = json.load(open(CASE))
+    change(data)
+    path = tmp_path / "bad.json"
+    path.write_text(json.dumps(data))
+    with pytest.raises(model.SpreadError, match=message):
+        model.load_spreads(path)
+
+
+def test_spreads_are_not_changed_by_the_model():
+    values = spreads()
+    before = copy.deepcopy(values)
+    model.figures(values, [1, 2])
+    assert values["stages"][0]["conductance"] == before["stages"][0]["conductance"]
