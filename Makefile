@@ -2,7 +2,7 @@ PYTHON ?= python3
 CORNER ?= tt_1v20_27
 BUILD := build
 
-.PHONY: all deps rtl layout extracted picture tables budget test signoff bench crossings spread clean
+.PHONY: all deps rtl layout extracted picture tables budget test signoff bench crossings spread model clean
 
 all: rtl layout extracted
 
@@ -73,6 +73,18 @@ crossings: deps rtl
 SEEDS ?= 10
 spread: deps rtl
 	JOBS=$(JOBS) $(PYTHON) -m sasir.spread $(SEEDS) $(CORNER)
+
+# THE MODEL
+# make model SEEDS=2000 CORNER=tt_1v20_27 [SPREADS=path/spreads.json]
+# Without SPREADS the model bench's block simulations run first at CORNER,
+# through the kit's header and the extracted core, into build/model/CORNER/runs.
+# SPREADS takes the spread file that a sign-off run wrote instead, for
+# instance build/signoff/sasir/spec/model/CORNER/spreads.json. SEEDS is 2000
+# unless given, as make spread's default of 10 is too few draws.
+SPREADS ?=
+model: deps extracted
+	$(PYTHON) -m sasir.model --corner $(CORNER) --seeds $(if $(filter command line,$(origin SEEDS)),$(SEEDS),2000) \
+		$(if $(SPREADS),--spreads $(SPREADS)) --out $(BUILD)/model/$(CORNER)
 
 clean:
 	rm -rf $(BUILD)

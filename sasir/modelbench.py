@@ -29,14 +29,19 @@ SUM_STEP_V = 0.025
 
 # NETLIST OF THE CORE
 
-UNITS = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9}
+UNITS = {"f": -15, "p": -12, "n": -9, "u": -6, "m": -3, "k": 3, "meg": 6, "g": 9}
 
 
 def spice_number(text):
     match = re.fullmatch(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)(meg|[fpnumkg])?[a-zA-Z]*", text.strip().lower())
     if not match:
         raise ValueError(f"{text!r} is not a SPICE number")
-    return float(match.group(1)) * UNITS.get(match.group(2) or "", 1.0)
+    mantissa, unit = match.groups()
+    if unit is None:
+        return float(mantissa)
+    if "e" in mantissa:
+        return float(mantissa) * 10.0 ** UNITS[unit]
+    return float(f"{mantissa}e{UNITS[unit]}")  # 10u is 1e-05 exactly, as the netlist means it
 
 
 def core_lines(netlist_text, cell="sasir_ppf"):
@@ -580,6 +585,33 @@ def bench(env):
     return figures
 
 
+# TWO TONES ON THE TRANSISTORS
+# A check of the model's IM3 outside sign-off: the signal path alone, the core
+# at the gate voltage and code of a spread file, 4 us to settle and a 10 us
+# window that holds whole periods of the tones and their products.
+TWO_TONE_DECK = ROOT / "bench/model/twotone.sp"
+TWO_TONE_WINDOW = (4e-6, 14e-6)
+
+
+def two_tone_im3(time, signal, tones=model.TONES, window=TWO_TONE_WINDOW):
+    """IM3 over the nearer tone in dBc, the worse of 2 f1 - f2 and 2 f2 - f1."""
+    f1, f2 = tones
+    lines = np.abs(measure.phasors(time, signal, [2 * f1 - f2, f1, f2, 2 * f2 - f1], *window))
+    return float(max(chain.decibels(lines[0] / lines[1]), chain.decibels(lines[3] / lines[2])))
+
+
+def two_tone(spreads_path, amplitude=model.TONE_V):
+    values = model.load_spreads(spreads_path)
+    folder = Path(spreads_path).resolve().parent
+    params = {"amp": amplitude, "vtune": f"{values['vtune_v']:.6f}", "code": values["code"]}
+    deck = crossing.expand(TWO_TONE_DECK, folder / "header.spice", str(folder / "cells.spice"), params)
+    smallsignal.simulate(deck, folder, "twotone")
+    run = measure.read_wrdata(folder / "twotone.dat")
+    return {"im3_dbc": two_tone_im3(run["time"], run["output"]),
+            "core_im3_dbc": two_tone_im3(run["time"], run["core"]),
+            "model_im3_dbc": model.intermodulation(values, amplitude=amplitude)}
+
+
 def by_hand_environment(corner, folder):
     """Header and leaf netlist for a run outside signoff: the configured cells, the core as extracted."""
     folder = Path(folder).resolve()
@@ -609,10 +641,15 @@ def spreads_by_hand(corner, folder):
 
 
 def main(argv):
-    if len(argv) != 1:
-        print("usage: python3 -m sasir.modelbench (run by signoff)", file=sys.stderr)
+    if len(argv) in (3, 4) and argv[1] == "twotone":
+        figures = two_tone(argv[2], *(float(value) for value in argv[3:]))
+    elif len(argv) == 1:
+        figures = bench(smallsignal.environment())
+    else:
+        print("usage: python3 -m sasir.modelbench (run by signoff)\n"
+              "       python3 -m sasir.modelbench twotone SPREADS [AMPLITUDE]", file=sys.stderr)
         return 2
-    for name, value in bench(smallsignal.environment()).items():
+    for name, value in figures.items():
         print(f"{name} = {value:.6g}")
 
     # CPU TIME
