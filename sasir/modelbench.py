@@ -163,8 +163,7 @@ def block_deck(env, settled, code, sizes):
     netlist = [f"* SASIR model: block values at {os.environ.get('SIGNOFF_CORNER', 'one corner')}",
                f".include {env['header']}", f".include {env['netlist']}", tunable_cells(), bias_lines(),
                "", "* GATE BUSES AT THE CODE", gate_buses(vtune, code)]
-    control = [".control", "set wr_singlescale", "set wr_vecnames", "op",
-               f"let vtune_step = {VTUNE_STEP}"]
+    control = [".control", "set wr_singlescale", "set wr_vecnames", "op"]
 
     # TUNABLE RESISTORS
     for stage in (1, 2, 3):
@@ -257,11 +256,9 @@ def block_deck(env, settled, code, sizes):
 
 
 def fit(columns, order=3):
-    """Least-squares polynomial in one or two inputs (all columns but the last), as {(p, q): c}."""
-    inputs = [np.asarray(column, dtype=float) for column in columns[:-1]]
-    target = np.asarray(columns[-1], dtype=float)
-    if len(inputs) == 1:
-        inputs.append(np.zeros_like(inputs[0]))
+    """Least-squares polynomial of two inputs (the first two columns) giving the third, as {(p, q): c}."""
+    inputs = [np.asarray(column, dtype=float) for column in columns[:2]]
+    target = np.asarray(columns[2], dtype=float)
     powers = [(p, q) for total in range(order + 1) for p in range(total + 1) for q in [total - p]]
     basis = np.column_stack([inputs[0] ** p * inputs[1] ** q for p, q in powers])
     coefficients, *_ = np.linalg.lstsq(basis, target, rcond=None)
@@ -292,7 +289,7 @@ def block_values(folder, log, sizes, temperature):
         excess = float(np.mean(noise["onoise_spectrum"] ** 2 / (four_kt * port)))
         dc, up = smallsignal.found(log, f"g{stage}_dc"), smallsignal.found(log, f"g{stage}_up")
         values["stages"].append({"conductance": conductance, "series_capacitance": series,
-                                 "shunt_capacitance": max(shunt, 0.0), "noise_excess": excess,
+                                 "shunt_capacitance": shunt, "noise_excess": excess,
                                  "dc_conductance": dc, "vtune_sensitivity": (up / dc - 1) / VTUNE_STEP})
     for index, size in enumerate(sizes):
         _, values["capacitors"][size] = lumped(phasor(f"cap{index}"), frequency)
@@ -361,7 +358,7 @@ def mismatch_decks(env, settled, code, sizes):
         for stage in (1, 2, 3):
             netlist += [f"vm{stage}_{copy} rp m{stage}_{copy} dc 0",
                         f"xm{stage}_{copy} m{stage}_{copy} rm g0 g1 g2 g3 0 sasir_rtune{stage}"]
-            control.append(f"let r{stage}_{copy} = -0.01 / i(vm{stage}_{copy})")
+            control.append(f"let r{stage}_{copy} = 0.01 / i(vm{stage}_{copy})")
             names.append(f"r{stage}_{copy}")
     for copy in range(LOOPS):
         netlist.append(f"xt_{copy} vdd 0 lf lf lf lf t0_{copy} t1_{copy} t2_{copy} t3_{copy} tv_{copy} ts_{copy} "
