@@ -203,3 +203,27 @@ Substrate-tie line too close to the first triode row
 - Cause: the tie line is 0.6 um wide, so the wide-line space applies, not the 0.18 um of M1.b.
 - Fix: the ties and their line moved down by 0.05 um.
 - Run: signoff run --only drc,lvs on a scratch configuration holding the three resistor cells alone.
+
+Tune transient of the model bench still moving at ss
+----------------------------------------------------
+
+- Symptom: at ss_1v08_m40 the model bench stopped, because R_rep still moved 0.087% between the microseconds from 9 to 10 us and from 10 to 11 us of its sasir_tune transient.
+- Cause: after the 1% settling near 7 us the loop creeps back from an undershoot. Averaged over each microsecond, R_rep was 32.80 kohm at 7 us, 33.00 kohm at 10 us and 33.008 kohm from 12 us on.
+- Fix: the transient runs 13 us and compares 11 to 12 us with 12 to 13 us, which moved by 0.01% or less at the three corners.
+- Run: signoff sim signoff/sasir.toml model --corner ss_1v08_m40, and its tune deck run by hand to 18 us.
+
+Summing pairs in the model's intermodulation
+--------------------------------------------
+
+- Symptom: with each summing pair as a cubic of its own differential input, the model gave -48 dBc of IM3 for two 100 mV tones at tt_1v20_27, against -36.9 dBc from a two-tone transient of the signal path on transistors. A seventh-order polynomial of both pairs' inputs gave -35.3 dBc, but -77 dBc for two 50 mV tones, against -58.0 dBc.
+- Cause: both pairs drive the same rppd loads, so one pair's output depends on the other's input, and a one-pair sweep sees half the output swing. Each pair's input reaches 0.35 V peak (174 mV a tone), where the pairs compress strongly, and a polynomial fitted over that swing is wrong for small signals.
+- Fix: the model takes the pairs' output from a bicubic spline through a DC sweep of both inputs together (37 by 37 points to 0.45 V). It gives -35.4 and -55.2 dBc for 100 and 50 mV tones against -36.9 and -58.0 dBc on transistors. The followers and tunable resistors keep their polynomials to third order, which leave -51.8 dBc at the core's output against -54.9 dBc on transistors.
+- Run: python3 -m sasir.modelbench twotone build/model/tt_1v20_27/runs/spreads.json (amplitude 0.1 and 0.05), after make model CORNER=tt_1v20_27; model and extracted core.
+
+Intermodulation of the summing pairs
+------------------------------------
+
+- Symptom: the stretch row model_im3_stretch is missed: -35.4, -35.7 and -38.7 dBc at tt_1v20_27, ss_1v08_m40 and ff_1v32_125 (model), against -50 dBc.
+- Cause: the summing pairs. The core's own output holds -54.9 dBc on transistors and -51.8 dBc in the model, and the pairs alone give -33 dBc in the model. Their inputs swing 0.35 V peak for two 100 mV tones.
+- Fix: none. The row is a stretch row and stays printed as missed.
+- Run: signoff sim signoff/sasir.toml model at the three corners, and the two-tone check above.

@@ -22,7 +22,6 @@ TONES = (1.9e6, 2.1e6)
 TONE_V = 0.1  # each tone, peak, on every input pin
 SAMPLES = 4096  # points on one period of the tones and their products
 CHUNK = 250  # draws solved at once, about 40 MB of admittance matrices
-SUM_SIGNS = np.array([1, 1, -1, -1])
 
 
 class SpreadError(ValueError):
@@ -648,7 +647,7 @@ def main(argv=None):
     if args.spreads:
         path = Path(args.spreads)
     else:
-        from sasir import modelbench
+        from sasir import modelbench  # it imports this module
         path = modelbench.spreads_by_hand(args.corner, out / "runs")
     spreads = load_spreads(path)
     if spreads["corner"] != args.corner:
