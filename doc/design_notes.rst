@@ -193,7 +193,7 @@ Floating rppd bodies in the extracted core
 
 - Symptom: 6 us of the irr deck at tt_1v20_27 took 397 s of CPU with Magic's extracted core against 58 s with the segmented schematic, and the matrix factor time rose from 1.7 s to 50 s for 1.5 us at the same number of time points.
 - Cause: Magic leaves the body of every rppd segment, dummies too, on a net of its own (176 nets), held to ground only by a 1e15 ohm resistor, 6 to 8 fF to the substrate and sub-femtofarad couplings to its neighbours and the Metal4 lines above. Joining the core's 416 extracted fingers into 96 devices saved only 20%.
-- Fix: make extracted ties those nets to vss and joins the fingers (sasir/extraction.py). A body net that carries 6 to 8 fF to the substrate is nearly a ground for its femtofarad couplings, so the real nets keep their load within a fraction of a femtofarad, and 2,946 of Magic's 4,014 fF of wiring stay (the body capacitances, already cut off by the floating net, go). The whole-IP benches simulate that netlist, and 1.5 us took 11.6 s. The core's own row is judged on Magic's netlist as it is.
+- Fix: make extracted ties those nets to vss and joins the fingers (sasir/extraction.py). A body net that carries 6 to 8 fF to the substrate is nearly a ground for its femtofarad couplings, so the real nets keep their load within a fraction of a femtofarad, and 2,946 of Magic's 4,014 fF of wiring stay. Magic's body capacitances go, because both their ends are then on vss, but the kit's rppd model carries its own poly-to-body capacitance (about 2.8 fF at each end of a segment) to the tied terminal, so the netlist keeps the strings' body capacitance whole, where Magic's raw netlist sees about half of it in series with Magic's 6 fF. The whole-IP benches simulate that netlist, and 1.5 us took 11.6 s. The core's own row is judged on Magic's netlist as it is.
 - Run: the irr deck of signoff sim signoff/sasir.toml irr --corner tt_1v20_27, copied and cut to 6 us and 1.5 us with rusage all, once for each netlist.
 
 Substrate-tie line too close to the first triode row

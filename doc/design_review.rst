@@ -72,8 +72,8 @@ with every other block as a schematic.
    * - 11
      - a transient-only pole error would pass a model fed by the averaged switched capacitor
      - serious
-     - the model takes the loop's pole error from a sasir_tune transient
-     - not built yet (the model bench is pending)
+     - the model takes the loop's pole error from a clocked sasir_tune transient at the same corner, and the model bench's whole-IP .ac runs at the code and vtune that the transient settled to
+     - bench model at three corners (loop error f C_sc R_rep - 1 of -0.21, +0.82 and -0.43% at tt_1v20_27, ss_1v08_m40 and ff_1v32_125, row model_agreement 0.09, 0.12 and 0.02 dB, in the CI run at the commit "Merge branch 'model'"); the planted fault model_csc_sizing sizes C_sc for 40 kohm, which the averaged stand-in cannot see, and fails the model's row model_irr_min_worst (35.97 dB against 40 dB in the same run's fault check, the stages' RC 9.6 to 10.8% high)
    * - 12
      - a stopped clk_ref leaves ready high with the filter detuned
      - minor

@@ -24,7 +24,9 @@ threads, d_cosim included) from /proc through bench/fixture/cputime.sh and
 logs it as "ngspice CPU time (seconds)"; the posts of the whole-IP benches
 print it as the figure ``cpu_s``, as do the crossing benches, which read it
 from the same line. The loop and noise benches, which are Python commands,
-print ``cpu_s`` from the CPU time of their ngspice children. ngspice's
+print ``cpu_s`` from the CPU time of their ngspice children, as does the
+model bench. The logic and flow benches print ``cpu_s`` from the shell's
+``time`` of Icarus and of the whole flow, every child process included. ngspice's
 ``rusage time`` is also in each log, but it gives the analysis's elapsed
 time, which ran 3 to 7% above the CPU time while other simulations shared
 the machine.
@@ -33,23 +35,22 @@ Whole sign-off
 --------------
 
 Measured in one ``.ci/run`` on a fresh clone of the repository with an empty
-HOME, on the 8-core machine, at the commit "The core drawn and extracted".
-The whole ``.ci/run`` took 22 min 18 s of wall time. ``signoff run
-signoff/sasir.toml`` took 1,251 s of wall time and ``signoff run
-signoff/sasir_core.toml`` 80 s, so the run keeps CI's 30-minute aim on 8
-cores but no longer the 20 minutes that the review of the plan set (finding
-10). The CPU time of each bench below is the sum of the ``cpu_s`` figures of
-its runs (the ngspice CPU time where a run's post does not print one), read
-from the run's logs under build/signoff/sasir and build/signoff/sasir_core.
+HOME and a read-only copy of shared/ beside it, on the 8-core machine, at the
+commit "Merge branch 'model'" (the model, the logic's testbench, the flow and
+the datasheet built). The whole ``.ci/run`` took 25 min 24 s of wall time and
+9,428 s of CPU time by /usr/bin/time (user 9,329 s, system 99 s), 2.62 hours.
+``signoff run signoff/sasir.toml`` took 1,429 s of wall time and ``signoff run
+signoff/sasir_core.toml`` 81 s. The run keeps CI's 30-minute aim on 8 cores
+and the 3 hours of CPU that let CI land on a 2-core machine, with 13% to
+spare, but not the 2 hours that the review of the drawn core asks for (W2).
+The CPU time of each bench below is the sum of the ``cpu_s`` figures of its
+runs (the ngspice CPU time where a run's post does not print one), read from
+the run's logs under build/signoff/sasir and build/signoff/sasir_core. They
+add up to 9,344 s.
 
-The benches' own logs add up to 8,754 s (2.43 hours). /usr/bin/time read only
-8,303 s for the whole ``.ci/run`` (user 8,220 s, system 84 s), less than the
-benches' sum, so it misses some of the processes that the tool starts; we
-hold the larger figure to the 3 hours that let CI land on a 2-core machine.
-
-The whole-IP benches, the tune bench and the core's own bench simulate the
-extracted core; the rest of the circuit is schematic. The aggressor runs on
-the shared rails.
+The whole-IP benches, the tune bench, the model bench and the core's own
+bench simulate the extracted core; the rest of the circuit is schematic. The
+aggressor runs on the shared rails.
 
 .. list-table::
    :header-rows: 1
@@ -63,109 +64,117 @@ the shared rails.
      - 22 us transient at tt and ss (windows open at 12 us), 28 us at ff
      - tt_1v20_27, ss_1v08_m40, ff_1v32_125 and ten mismatch samples at
        tt_1v20_27
-     - 219.6 s at tt_1v20_27, 228.3 s at ss_1v08_m40, 284.2 s at
-       ff_1v32_125, 203 to 220 s a sample
-     - 2,849 s
-   * - psrr
-     - 17 us transient (window opens at 12 us)
-     - ten mismatch samples at tt_1v20_27
-     - 153.8 to 168.2 s
-     - 1,620 s
+     - 203.4 s at tt_1v20_27, 207.8 s at ss_1v08_m40, 262.2 s at
+       ff_1v32_125, 191 to 212 s a sample
+     - 2,695 s
    * - startup
      - 60 us transient
      - three corners
-     - 573.0, 578.7 and 609.9 s (tt, ss, ff)
-     - 1,762 s
-   * - clockstop (loop alone)
-     - 103 us transient, clock stopped from 28 to 48 us
-     - tt_1v20_27
-     - 384.1 s
-     - 384 s
+     - 692.2, 696.7 and 719.2 s (tt, ss, ff)
+     - 2,108 s
+   * - psrr
+     - 17 us transient (window opens at 12 us)
+     - ten mismatch samples at tt_1v20_27
+     - 150.4 to 206.3 s
+     - 1,864 s
    * - cross_slow, cross_fast (loop alone)
      - 60 us transients at ss, 125 C, wcs, 1.08 V and ff, -40 C, bcs,
        1.32 V
      - one each
-     - 519.4 and 516.8 s
-     - 1,036 s
+     - 298.2 and 291.5 s
+     - 590 s
+   * - clockstop (loop alone)
+     - 103 us transient, clock stopped from 28 to 48 us
+     - tt_1v20_27
+     - 453.4 s
+     - 453 s
    * - tune
      - two 40 us transients of the loop and the core, no logic
      - three corners
-     - 120.2, 123.4 and 113.5 s
-     - 357 s
+     - 145.5, 145.7 and 127.1 s
+     - 418 s
+   * - model
+     - operating-point code search, a 13 us sasir_tune transient, block
+       operating points, ac, dc and noise runs, 32 mismatch copies of each
+       block, 16 of the loop, and one ac run of the whole IP
+     - three corners
+     - 91.6, 99.3 and 80.7 s
+     - 272 s
    * - core (signoff/sasir_core.toml)
      - 17 ac sweeps of the extracted core, Magic's netlist as it is
      - three corners
-     - 68.7, 68.0 and 70.5 s
-     - 207 s
+     - 68.6, 68.3 and 72.8 s
+     - 210 s
    * - clockphase
      - sasir_scres with the logic, clk_ref stopped in each of four phases
      - tt_1v20_27
-     - 160.2 s
-     - 160 s
+     - 181.0 s
+     - 181 s
    * - loop
      - operating point and ac runs at every code
      - three corners
-     - 32.1 to 42.2 s
-     - 115 s
-   * - planted fault opamp_compensation
-     - the loop bench on the patched copy
-     - three corners
-     - 37.4 to 38.9 s
-     - 115 s
+     - 41.6 to 47.4 s
+     - 132 s
+   * - planted faults
+     - the loop bench on the compensation fault at three corners, the model
+       bench on the C_sc fault at tt_1v20_27, the logic bench on the lock
+       qualifier fault
+     - five runs
+     - 32.8 to 36.0 s (loop), 75.6 s (model), 1.2 s (logic)
+     - 180 s
    * - lock
      - sasir_lock's thresholds from dc sweeps, its response and ripple from
        three short transients
      - three corners and ten samples
-     - 5.5 to 7.3 s
-     - 82 s
+     - 6.6 to 7.7 s
+     - 91 s
+   * - flow
+     - the stock OpenROAD flow on the logic to the routed and checked block,
+       two cores
+     - once
+     - 71.3 s
+     - 71 s
    * - noise
      - operating point and noise runs
      - three corners
-     - 11.1 to 18.2 s
-     - 45 s
-   * - opamp, window, bias, replica
-     - operating points, ac runs and short transients
-     - 33, 3, 3 and 3 runs
+     - 13.5 to 26.7 s
+     - 56 s
+   * - opamp, window, bias, replica, logic
+     - operating points, ac runs, short transients, and the logic's
+       testbench and reset test in Icarus
+     - 33, 3, 3, 3 and 1 runs
      - 0.2 to 2.9 s
-     - 23 s
+     - 24 s
    * - sum of the benches
      -
      -
      -
-     - 8,754 s (2.43 hours)
+     - 9,344 s (2.60 hours)
 
-The planted layout fault of signoff/sasir_core.toml runs no simulation (LVS
-catches it), and the layout, the rule script, the extraction and the tests
-took under a minute.
+The layout, the rule script, the extraction, the tests and the layout fault
+of signoff/sasir_core.toml (LVS catches it with no simulation) took under a
+minute.
 
-Against the last run on the schematic core (at the commit "Every bench that
-sign-off runs logs its ngspice CPU time", 6,831 s for the benches) the
-whole-IP benches cost 22 to 25% more, the loop and noise benches 60 to 70%
-more, and the two crossing runs of the loop alone 76% more, although the
-loop alone holds no core. The CPU time of a run rises with the load of the
-machine: one irr run at tt_1v20_27 took 171 s alone and 220 s inside this CI
-run, and cross_slow, with the core's extracted bus wiring on its gate load,
-252 s alone and 519 s inside it (298 s inside the earlier CI run).
+Against the run at the commit "The core drawn and extracted" (8,754 s for
+the benches), the model bench, the flow and their faults add 420 s, and the
+startup runs took 20% more (692 s at tt against 573 s). The CPU time of a run
+rises with the load of the machine: one irr run at tt_1v20_27 took 171 s
+alone and 203 to 220 s inside the CI runs, and the loop-alone runs differ by
+up to a factor of two between CI runs, so a single CI run's figures are good
+to about 20% for the whole-IP benches.
 
-A second whole ``.ci/run``, on a fresh clone at the commit "One reader of the
-configuration's cells, and the small-signal deck takes the core from the leaf
-netlist like every other leaf" (no change to a circuit or a bench), printed
-the same figures and took 23 min 47 s of wall time and 9,098 s of CPU time by
-/usr/bin/time (2.53 hours), with 1,356 s for ``signoff run
-signoff/sasir.toml``. Its benches' logs add up to 9,031 s: irr 3,346 s (13
-runs), startup 1,838 s, psrr 1,828 s, clockstop 403 s, tune 369 s,
-cross_slow and cross_fast 270 and 265 s, the core 172 s, clockphase 166 s,
-loop 119 s, the planted fault 100 s, lock 82 s, noise 53 s and the rest 23 s.
-The two runs differ by up to a factor of two for the same loop-alone run and
-by 17% for the irr runs, so a single CI run's figures are good to about 20%
-for the whole-IP benches and only to a factor of two for the loop-alone runs.
-Both stay under the 3 hours of CPU that let CI land on a 2-core machine, the
-second with 16% to spare.
+Earlier runs
+------------
 
-A third whole ``.ci/run``, at the commit "Layout script: the weave's tracks
-come from track_of alone ..." (the drawn geometry unchanged, point for
-point), printed the same figures in 21 min 45 s of wall time and 8,326 s of
-CPU time by /usr/bin/time.
+Three whole ``.ci/run`` runs before the model was built, at the commits "The
+core drawn and extracted", "One reader of the configuration's cells, and the
+small-signal deck takes the core from the leaf netlist like every other leaf"
+and "Layout script: the weave's tracks come from track_of alone ...", took
+22 min 18 s, 23 min 47 s and 21 min 45 s of wall time and 8,303 s, 9,098 s
+and 8,326 s of CPU time by /usr/bin/time. The run on the schematic core, at
+the commit "Every bench that sign-off runs logs its ngspice CPU time", took
+6,831 s for the benches; the extracted core made the whole-IP benches 22 to
+25% dearer, the loop and noise benches 60 to 70%.
 
 Segmented strings
 -----------------

@@ -17,7 +17,7 @@ SASIR is a 2 MHz low-IF image-reject polyphase filter for the 433 MHz receiver o
 
 ## Results
 
-The core (sasir_ppf) is drawn and extracted; every other block is still a schematic. Every figure below was printed by one `.ci/run` on a fresh clone at the commit "The core drawn and extracted", which ran `signoff run signoff/sasir.toml` and `signoff run signoff/sasir_core.toml`. The column "view" says what was simulated: "extracted core" means the whole IP with the core's extracted netlist (`make extracted`, see Layout) and every other block as a schematic; "core alone" means the extracted core by itself (Magic's netlist as it is); "schematic" means a block bench that does not contain the core; "loop alone" means sasir_tune, sasir_scres, the window, the lock pair, the bias and the logic with the core's gate load (bench/fixture/loop_alone.spice, schematic). All runs are in ngspice with the kit's models, the real switched capacitor, the logic in d_cosim, the aggressor and the bond wires. Small-signal figures (loop, noise) use the averaged switched capacitor at the operating point that a start-up transient reaches, so they are estimates. The extracted core carries almost none of its rppd bodies' capacitance to the substrate (see Layout), about 0.1 dB of the core's lowest rejection by an ideal chain-matrix estimate.
+The core (sasir_ppf) is drawn and extracted; every other block is a schematic. Every figure below was printed by one `.ci/run` on a fresh clone at the commit "Merge branch 'model'", which ran `signoff run signoff/sasir.toml` and `signoff run signoff/sasir_core.toml`, and the model's distributions by `make model` on the spread files of that run. The datasheet, doc/datasheet.md (`make datasheet`), holds every figure of that run with its limit, corner, view and status, and the plots; this table is its summary. The column "view" says what was simulated: "extracted core" means the whole IP with the core's extracted netlist (`make extracted`, see Layout) and every other block as a schematic; "core alone" means the extracted core by itself (Magic's netlist as it is); "schematic" means a block bench that does not contain the core; "loop alone" means sasir_tune, sasir_scres, the window, the lock pair, the bias and the logic with the core's gate load (bench/fixture/loop_alone.spice, schematic); "model" means the Python model on the spread file of its bench's block simulations; "RTL" and "routed logic" mean the logic in Icarus and after the OpenROAD flow. All ngspice runs use the kit's models, the real switched capacitor, the logic in d_cosim, the aggressor and the bond wires, except that small-signal figures (loop, noise, and the model bench's transistor ac) use the averaged switched capacitor at the operating point that a start-up transient reaches, so they are estimates. signoff prints "schematic" beside every figure of a models configuration, the whole-IP figures too; the view column and the datasheet say what each run simulated.
 
 | figure | limit | tt_1v20_27 | ss_1v08_m40 | ff_1v32_125 | view | bench |
 |---|---|---|---|---|---|---|
@@ -45,10 +45,21 @@ The core (sasir_ppf) is drawn and extracted; every other block is still a schema
 | ready low after clk_ref stops, worst of four phases | 1.5 us max | 0.72 us | | | schematic | clockphase |
 | ss, 125 C, wcs, 1.08 V: code, settling | code 3, 50 us | 3, 17.0 us | | | loop alone | cross_slow |
 | ff, -40 C, bcs, 1.32 V: code, settling | code 1, 50 us | 1, 10.05 us | | | loop alone | cross_fast |
+| model against transistors, lowest rejection 1 to 3 MHz | 3 dB max | 0.09 dB | 0.12 dB | 0.02 dB | model, extracted core | model |
+| model, lowest rejection 1 to 3 MHz: nominal, worst of 2000 draws | 40 dB min | 46.05, 44.40 dB | 45.06, 42.96 dB | 45.74, 44.88 dB | model | model |
+| model, rejection at 2 MHz: mean, worst of 2000 draws | 34 dB min | 48.92, 47.99 dB | 48.43, 47.17 dB | 49.14, 48.55 dB | model | model |
+| model, IM3 of two 100 mV tones | -50 dBc (stretch) | -35.4 dBc (missed) | -35.7 dBc (missed) | -38.7 dBc (missed) | model | model |
+| model, input-referred noise, 1 to 3 MHz | | 63.0 uVrms | 56.0 uVrms | 72.6 uVrms | model | model |
+| logic testbench failures, unknown outputs after reset | 0, 0 | 0, 0 | | | RTL | logic |
+| flow: violations, worst setup and hold slack at the slow and fast corners with a 5% derate | 0, 0 ns min, 0 ns min | 0, 3.69 ns, 0.093 ns | | | routed logic | flow |
 
 On the schematic core (the same benches at the commit "Every bench that sign-off runs logs its ngspice CPU time") the lowest rejection was 45.95, 45.70 and 45.44 dB and the worst 2 MHz sample 48.35 dB. With the extracted core the lowest tone at ss_1v08_m40 is 3 MHz, 0.65 dB lower; the other figures moved by 0.3 dB or less. The tune bench (the loop clocked, with the core as its load and no logic) simulates the extracted core too, and the replica bench (one sasir_rtune3 alone) its schematic.
 
-Ten seeds of the loop alone at tt_1v20_27 (`make spread`, schematic core load) give f C_sc R_rep with mean 0.9982, sigma 0.22% and range 0.9946 to 1.0019. `make crossings` runs every crossing of the specification's ranges; its results, failures too, were taken with the schematic core and are in the project's note "Crossings and the loop alone". The rows still missed (the op-amp's output at 0.12 V, and at the crossings the summing pairs' tail, the replica's centring and the op-amp's output) and the parts not built yet are listed in signoff/pending.
+The model bench (sasir/modelbench.py) simulates the blocks at each corner through the sign-off's header and netlist: the tunable resistors, capacitors and wiring of the extracted core, the followers and summing pairs (operating points, ac, dc sweeps and .noise), 32 mismatch copies of each block, and a 13 us transient of the clocked loop for its RC error, 16 mismatch copies of the loop for its spread. It writes the spread file, runs the model (sasir/model.py, a four-phase nodal analysis of the three stages with each element's own spread, the loop's error common to every pole, the followers' and summing pairs' gain, phase and noise, and their nonlinearity) and compares its band minimum with an ac of the whole IP at the code and gate voltage that the transient settled to. That ac lies within 0.11 dB of the irr transient's band minimum and within 0.40 dB of its 2 MHz figure at each corner. The model misses the stretch IM3 row by 15 dB, because the summing pairs' inputs swing 0.35 V peak for two 100 mV tones (design note "Intermodulation of the summing pairs").
+
+The logic's testbench (tb/sasir_ctrl_tb.sv) drives rtl/sasir_ctrl.sv with a behavioural model of the analog side: vtune slewing and settling against the code, the window with its thresholds and hysteresis, the lock pair and the clock-presence flag. It checks the two phases, the search up and down from code 2 and pinned at 0 and 3, that no step is taken while the lock pair disagrees with the window, the decision timing, ready after the hold and only in lock, clock loss in each of the four phases, en low and the recovery from each. At an operating point that cycles between two codes the search steps at every decision and ready never rises; that is printed as the figure cycle_steps (11 steps in 100 us), not counted as a failure. The flow (flow/run.sh) runs the kit's stock OpenROAD-flow-scripts on the logic in a 150 um square die; its KLayout check reports only the whole-chip density rules, which a block without fill cannot meet and which the flow's report reader names and leaves to the chip (design note "Global density rules on the logic block").
+
+Ten seeds of the loop alone at tt_1v20_27 (`make spread`, schematic core load) give f C_sc R_rep with mean 0.9982, sigma 0.22% and range 0.9946 to 1.0019. `make crossings` runs every crossing of the specification's ranges; its results, failures too, were taken with the schematic core and are in the project's note "Crossings and the loop alone". The rows still missed (the op-amp's output at 0.12 V, and at the crossings the summing pairs' tail, the replica's centring and the op-amp's output) are listed in signoff/pending.
 
 ## Layout
 
@@ -56,7 +67,7 @@ Ten seeds of the loop alone at tt_1v20_27 (`make spread`, schematic core load) g
 
 ![The drawn core, drawn by make picture](doc/layout.png)
 
-`signoff run signoff/sasir_core.toml` passes the kit's DRC, matches LVS (the resistor cells list their rppd segments as drawn) and judges the core's own row on Magic's extraction. Magic finds 4,014 fF of wiring, and the wiring capacitance of the four phases of each node agrees within 0.31% (inputs), 0.05% (after stage 1), 0.07% (after stage 2) and 0.03% (outputs). `make layout` also measures the kit's LU.b and wide-metal spacing rules with our own script (sasir/kitrules.py), which finds no violation. Magic puts each rppd body on a floating net of its own, so the extracted strings carry almost none of their distributed capacitance to the substrate; an ideal chain-matrix estimate puts its cost at about 0.1 dB of the core's lowest rejection. The whole-IP benches simulate `make extracted`, Magic's netlist with those floating nets tied to vss and the MOS fingers joined (2,946 fF of wiring kept), and one irr run at tt_1v20_27 on it took 171 s of CPU against 173 s with the schematic core of single-device strings.
+`signoff run signoff/sasir_core.toml` passes the kit's DRC, matches LVS (the resistor cells list their rppd segments as drawn) and judges the core's own row on Magic's extraction. Magic finds 4,014 fF of wiring, and the wiring capacitance of the four phases of each node agrees within 0.31% (inputs), 0.05% (after stage 1), 0.07% (after stage 2) and 0.03% (outputs). `make layout` also measures the kit's LU.b and wide-metal spacing rules with our own script (sasir/kitrules.py), which finds no violation. The kit's rppd model carries its own poly-to-body capacitance (about 2.8 fF at each end of a 2 by 22.94 um segment) to its third terminal. Magic puts that terminal of each segment on a floating net of its own, held by its 6 fF to the substrate, so in Magic's raw netlist, on which the core's own row is judged, the model's capacitance sits in series with Magic's and about half of it is seen. The whole-IP benches simulate `make extracted`, Magic's netlist with those body nets tied to vss, so the model's full body capacitance is kept there, and the MOS fingers joined (2,946 fF of wiring kept), and one irr run at tt_1v20_27 on it took 171 s of CPU against 173 s with the schematic core of single-device strings.
 
 ## Ports
 
@@ -72,7 +83,7 @@ Ten seeds of the loop alone at tt_1v20_27 (`make spread`, schematic core load) g
 
 ## Using it
 
-The tools that the project needs are ngspice 45 with its XSPICE code models and d_cosim, Icarus Verilog (iverilog, and the libvvp that d_cosim loads), the IHP SG13G2 PDK under `$PDK_ROOT`, Python 3.11 with the packages in requirements.txt (gdstk and KLayout's Python module draw the core and run the kit's PCells), GNU make, and the sign-off command `signoff`, which runs KLayout, Magic and Netgen for the core's DRC, LVS and extraction. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending.
+The tools that the project needs are ngspice 45 with its XSPICE code models and d_cosim, Icarus Verilog (iverilog, and the libvvp that d_cosim loads), the IHP SG13G2 PDK under `$PDK_ROOT`, Python 3.11 with the packages in requirements.txt (gdstk and KLayout's Python module draw the core and run the kit's PCells, numpy and scipy carry the model, matplotlib draws the datasheet's plots), OpenROAD-flow-scripts under `$FLOW_HOME` with Yosys, OpenROAD and KLayout for the logic's flow, GNU make, and the sign-off command `signoff`, which runs KLayout, Magic and Netgen for the core's DRC, LVS and extraction. numba is installed with the other packages but the model does not use it, because its 2000 draws take under a second in numpy. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending.
 
 Two commands do all the set-up on a fresh machine (they install the Python packages first):
 
@@ -94,6 +105,10 @@ Other targets:
 | `make bench BENCH=irr CORNER=tt_1v20_27` | one bench at one corner, no mismatch samples |
 | `make crossings` | each block's shortest bench once at every crossing of the specification's ranges, and the whole-IP irr and start-up where the code reaches 3 |
 | `make spread` | f C_sc R_rep of the loop alone over ten fixed seeds at tt_1v20_27 |
+| `make model SEEDS=2000 CORNER=tt_1v20_27` | the model's distribution of image rejection (band minimum and at 2 MHz: mean, sigma, worst draw and 0.1% point), its input-referred noise and the IM3 of two 100 mV tones, into build/model/CORNER (summary.json, draws.csv). It first runs the model bench's block simulations at CORNER; `SPREADS=build/signoff/sasir/spec/model/CORNER/spreads.json` takes the spread file of a sign-off run instead |
+| `make logicbench` | the logic's self-checking testbench and reset test in Icarus |
+| `make flow` | the stock OpenROAD flow on the logic, slow and fast corners with a 5% derate, into build/flow |
+| `make datasheet` | doc/datasheet.md and its plots (`make plots`) from the last `make signoff` and `make model` |
 
 CI runs `.ci/run`, which checks the tools, runs `make test`, builds the layout and the extracted core, runs `signoff run` whole on each configuration in signoff/ and prints signoff/pending.
 
@@ -103,15 +118,17 @@ CI runs `.ci/run`, which checks the tools, runs `make test`, builds the layout a
 |---|---|
 | spice/ | one hand-written subcircuit a file: sasir_follower, sasir_rtune1 to 3 (one tunable resistor a stage), sasir_ppf, sasir_sum, sasir_opamp (A2 and the reference amplifier), sasir_loopamp (A1, with its code-switched bias), sasir_scres, sasir_window, sasir_lock (the lock pair), sasir_tune, sasir_bias, sasir_ctrl (the d_cosim wrapper of the logic), sasir_top |
 | rtl/ | sasir_ctrl.sv, the control logic |
+| tb/ | the logic's self-checking testbench (sasir_ctrl_tb.sv, with a behavioural model of the analog side), its reset test and the script that runs both |
+| flow/ | the OpenROAD-flow-scripts configuration, constraints and run script of the logic |
 | layout/ | the core's drawing script: sasir_ppf.py (placement, capacitors, woven buses, rails and pins), rtune.py (the three tunable resistors) and kit.py (layers and the kit's PCells) |
-| bench/ | the whole-IP benches (irr, psrr, startup), the loop-alone benches (tuning, clockstop), block benches under bench/block/ (bias, clockphase, follower, lock, opamp, ppf_ac, sum, tune_replica, tune_tran, window), and the shared source, clock, rails, aggressor, schedule and small-signal stand-ins under bench/fixture/ |
-| sasir/ | Python: kit set-up, gm/ID tables, chain matrix, budget, measurements and posts, the loop and noise benches (smallsignal), the bias loop's margin (biasloop), the code search's decisions (codes), the crossing and spread sweeps (crossing, spread), the simulation netlist of the extracted core (extraction) and the LU.b and wide-metal rule measurement (kitrules) |
+| bench/ | the whole-IP benches (irr, psrr, startup), the model bench's tune and two-tone decks under bench/model/, the loop-alone benches (tuning, clockstop), block benches under bench/block/ (bias, clockphase, follower, lock, opamp, ppf_ac, sum, tune_replica, tune_tran, window), and the shared source, clock, rails, aggressor, schedule and small-signal stand-ins under bench/fixture/ |
+| sasir/ | Python: kit set-up, gm/ID tables, chain matrix, budget, measurements and posts, the loop and noise benches (smallsignal), the bias loop's margin (biasloop), the code search's decisions (codes), the crossing and spread sweeps (crossing, spread), the simulation netlist of the extracted core (extraction), the LU.b and wide-metal rule measurement (kitrules), the model (model) and its bench (modelbench), the flow's report reader (flowreport), and the datasheet and its plots (datasheet, plots) |
 | tests/ | pytest, tests/cases/ for inputs written here, tests/faults/ for planted faults |
-| doc/ | the project's notes "Design review", "Design notes", "Bench times" and "Crossings and the loop alone", and the picture of the core (layout.png, made by `make picture`) |
+| doc/ | the datasheet (datasheet.md and its plots, made by `make datasheet`), the project's notes "Design review", "Design notes", "Bench times" and "Crossings and the loop alone", and the picture of the core (layout.png, made by `make picture`) |
 | signoff/ | the configurations of the whole IP (sasir.toml) and of the drawn core (sasir_core.toml), the copies of their limits, and the list of open items |
 
-The whole `.ci/run` at the commit "The core drawn and extracted" took 22 min 18 s of wall time on 8 cores, and its benches used 8,754 s (2.43 hours) of CPU time by their own logs. Two later runs, at "One reader of the configuration's cells ..." and at the last code change ("Layout script: the weave's tracks come from track_of alone ..."), printed the same figures in 23 min 47 s and 9,098 s (2.53 hours), and in 21 min 45 s and 8,326 s. The time of each bench is in "Bench times".
+The whole `.ci/run` at the commit "Merge branch 'model'" took 25 min 24 s of wall time on 8 cores and 9,428 s (2.62 hours) of CPU time by /usr/bin/time; its benches' own logs add up to 9,344 s. That is under the 3 hours that let CI land on a 2-core machine, but over the 2 hours that the review of the drawn core asks for. The time of each bench is in "Bench times".
 
 ## Status
 
-The core is drawn, passes the kit's DRC and LVS, and every whole-IP bench simulates its extracted netlist; the other blocks are schematics. Every locked transistor row is met at the three sign-off corners except the op-amp's output margin at 0.12 V, and the coarse-code search steps only with the lock pair's consent. `signoff run signoff/sasir_core.toml` ends SIGNOFF PASS, and `signoff run signoff/sasir.toml` SIGNOFF OPEN. The Python model, the logic's own testbench and flow and the datasheet are not built yet, and the rows still missed are listed with their best figures in signoff/pending. The "Design review" note keeps the review of the plan with the run that covers each finding, and "Design notes" the design failures met so far.
+The core is drawn, passes the kit's DRC and LVS, and every whole-IP bench simulates its extracted netlist; the other blocks are schematics. Every row of the specification is built and runs in CI: the transistor rows, the model's agreement with the transistors, the logic's testbench and reset test, and the flow's violations and slack. Every locked row is met at the three sign-off corners; the stretch row on the model's IM3 is missed (-35.4 dBc against -50 dBc). Of the project's own rows only the op-amp's output margin at 0.12 V is missed. The four planted faults (the op-amp's compensation and the switched capacitor's size in circuits, a short resistor string in the layout, the lock qualifiers exchanged in the logic) are each caught. `signoff run signoff/sasir_core.toml` ends SIGNOFF PASS, and `signoff run signoff/sasir.toml` SIGNOFF OPEN, with the rows still missed listed with their best figures in signoff/pending. The "Design review" note keeps the review of the plan with the run that covers each finding, and "Design notes" the design failures met so far.
