@@ -2,7 +2,6 @@
 import json
 import os
 import re
-import resource
 import sys
 from pathlib import Path
 
@@ -646,12 +645,7 @@ def main(argv):
         print("usage: python3 -m sasir.modelbench (run by signoff)\n"
               "       python3 -m sasir.modelbench twotone SPREADS [AMPLITUDE]", file=sys.stderr)
         return 2
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
-
-    # CPU TIME
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    print(f"cpu_s = {usage.ru_utime + usage.ru_stime:.2f}")
+    smallsignal.report(figures)
     return 0
 
 

@@ -333,14 +333,19 @@ def main(argv):
     if len(argv) != 2 or argv[1] not in benches:
         print("usage: python3 -m sasir.smallsignal {loop,noise}", file=sys.stderr)
         return 2
-    for name, value in benches[argv[1]](environment()).items():
+    report(benches[argv[1]](environment()))
+    return 0
+
+
+def report(figures):
+    """Print a command bench's figures, then the CPU time of its simulations."""
+    for name, value in figures.items():
         print(f"{name} = {value:.6g}")
 
     # CPU TIME
     # The ngspice runs are children of this process, reaped by subprocess.run.
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
     print(f"cpu_s = {usage.ru_utime + usage.ru_stime:.2f}")
-    return 0
 
 
 if __name__ == "__main__":
