@@ -163,6 +163,16 @@ alone and 203 to 220 s inside the CI runs, and the loop-alone runs differ by
 up to a factor of two between CI runs, so a single CI run's figures are good
 to about 20% for the whole-IP benches.
 
+A second whole ``.ci/run`` on a fresh clone at the commit "Model bench
+prints its figures and CPU time through the small-signal benches' report"
+(the only code change since, the figures unchanged) was green as well and took
+21 min 07 s of wall time and 8,163 s of CPU time by /usr/bin/time (2.27
+hours). Its benches' logs add up to 8,091 s: irr 2,783 s, startup 1,630 s,
+psrr 1,462 s, clockstop 383 s, tune 327 s, cross_slow and cross_fast 256 and
+254 s, model 225 s, clockphase 165 s, the core 145 s, the planted faults
+154 s, loop 103 s, lock 81 s, flow 61 s, noise 42 s and the rest 20 s. The
+two runs differ by 13% for the same tree, and neither keeps the 2 hours.
+
 Earlier runs
 ------------
 

@@ -127,7 +127,7 @@ CI runs `.ci/run`, which checks the tools, runs `make test`, builds the layout a
 | doc/ | the datasheet (datasheet.md and its plots, made by `make datasheet`), the project's notes "Design review", "Design notes", "Bench times" and "Crossings and the loop alone", and the picture of the core (layout.png, made by `make picture`) |
 | signoff/ | the configurations of the whole IP (sasir.toml) and of the drawn core (sasir_core.toml), the copies of their limits, and the list of open items |
 
-The whole `.ci/run` at the commit "Merge branch 'model'" took 25 min 24 s of wall time on 8 cores and 9,428 s (2.62 hours) of CPU time by /usr/bin/time; its benches' own logs add up to 9,344 s. That is under the 3 hours that let CI land on a 2-core machine, but over the 2 hours that the review of the drawn core asks for. The time of each bench is in "Bench times".
+The whole `.ci/run` at the commit "Merge branch 'model'" took 25 min 24 s of wall time on 8 cores and 9,428 s (2.62 hours) of CPU time by /usr/bin/time; its benches' own logs add up to 9,344 s. A second run at the last code change ("Model bench prints its figures and CPU time through the small-signal benches' report") printed the same figures in 21 min 07 s and 8,163 s (2.27 hours). Both are under the 3 hours that let CI land on a 2-core machine, but over the 2 hours that the review of the drawn core asks for. The time of each bench is in "Bench times".
 
 ## Status
 
