@@ -7,7 +7,7 @@ from pathlib import Path
 
 import numpy as np
 
-from sasir import chain, crossing, kit, measure, model, smallsignal
+from sasir import chain, crossing, kit, measure, model, pole, smallsignal
 
 ROOT = kit.ROOT
 TUNE_DECK = ROOT / "bench/model/tune.sp"
@@ -473,15 +473,26 @@ def spread_file(corner, temperature, code, settled, blocks, draws, mim, wiring):
 
 # TUNE TRANSIENT
 
-def settle(env, code):
+def settle(env, code, length_us=13):
     """Settled values of the clocked loop at the code, from a transient with the real switched capacitor."""
     deck = crossing.expand(TUNE_DECK, env["header"], env["netlist"], {"code": code})
+    if length_us != 13:
+        deck = lengthened(deck, length_us)
     log = smallsignal.simulate(deck, env["dir"], "tune")
     settled = {name: smallsignal.found(log, name) for name in ("fcr", "drift_pct", "drop_v", "vtune_v", "s_v")}
     if abs(settled["drift_pct"]) > DRIFT_PCT:
         raise RuntimeError(f"the tune transient has not settled: R_rep still moved {settled['drift_pct']:.3f}% "
                            "in its last microsecond")
     return settled
+
+
+def lengthened(deck, length_us):
+    """The tune deck run for length_us, its two averaging windows moved to the run's last two microseconds."""
+    times = {"13u": f"{length_us}u", "12u": f"{length_us - 1}u", "11u": f"{length_us - 2}u"}
+    text, count = re.subn(r"\b(tran 1n |from=|to=)(1[123]u)\b", lambda match: match.group(1) + times[match.group(2)], deck)
+    if count != 13 or length_us < 13:
+        raise ValueError("the tune deck's run and windows are not where sasir.modelbench expects them")
+    return text
 
 
 # SIMULATIONS
@@ -578,6 +589,10 @@ def bench(env):
     }
     for stage in (1, 2, 3):
         figures[f"rc_error_stage{stage}_pct"] = summary[f"rc_error_stage{stage}_pct"]
+
+    # PLACED POLE
+    # The same transient gives the gate voltage at which the core's last notch is found.
+    figures.update(pole.placed(env, code, settled))
     return figures
 
 

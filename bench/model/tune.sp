@@ -45,6 +45,7 @@ let drop = v(xtune.a) - v(xtune.m)
 let i0 = @n.xtune.xmia.nsg13_lv_pmos[ids]
 
 * SETTLED VALUES
+* sasir.modelbench moves the run and these windows together for a longer run.
 * The last microsecond is compared with the one before it, so that a loop
 * still moving is seen by the bench.
 meas tran drop_early avg drop from=11u to=12u
