@@ -243,3 +243,50 @@ Intermodulation of the summing pairs
 - Cause: the summing pairs. The core's own output holds -54.9 dBc on transistors and -51.8 dBc in the model, and the pairs alone give -33 dBc in the model. Their inputs swing 0.35 V peak for two 100 mV tones.
 - Fix: none. The row is a stretch row and stays printed as missed.
 - Run: signoff sim signoff/sasir.toml model at the three corners, and the two-tone check above.
+
+Margin of the code search
+-------------------------
+
+The coarse-code search is free of cycles while a step up, taken just as up asserts, leaves vtune above the level at which dn asserts, and a step down, taken just as dn asserts, leaves vtune below the level at which up asserts. The bench cycle (sasir/cycle.py) measures both margins in mV of vtune at the four 1.08 V crossings, with passives following the process.
+
+At each crossing we take S from one follower at 0.75 V input, and the window's thresholds from DC sweeps of vtune up and then down in 0.5 mV steps, so that the hysteresis is kept. The conductance of sasir_rtune3 against vtune at each code comes from a pair of cells biased 0.5 mV either side of S, because the rppd leakage to the substrate would swamp the current of a single end. A step's margin maps the conductance of one code at a threshold onto the next code and compares the vtune found there with the other threshold. Eight mismatch draws of the window and its own bias (seeds 1 to 8, at the nominal S) give the spread, and the row search_cycle_margin takes the nominal margin less 3 sigma.
+
+Code k + 1 drives exactly twice the triode width of code k, so the rppd conductance cancels and the three steps give the same margin to within 0.01 mV. The step up is the narrower side everywhere.
+
+.. list-table::
+   :header-rows: 1
+
+   * - crossing
+     - S (V)
+     - up asserts (V)
+     - dn asserts (V)
+     - step up, nominal / 3 sigma (mV)
+     - step down, nominal / 3 sigma (mV)
+   * - ss_1v08_m40
+     - 0.277
+     - 0.913
+     - 0.714
+     - 65.9 / 44.5
+     - 114.9 / 78.1
+   * - ss_1v08_125
+     - 0.348
+     - 0.936
+     - 0.704
+     - 58.5 / 38.4
+     - 104.7 / 69.4
+   * - ff_1v08_m40
+     - 0.356
+     - 0.933
+     - 0.665
+     - 101.3 / 80.9
+     - 183.6 / 147.7
+   * - ff_1v08_125
+     - 0.428
+     - 0.960
+     - 0.655
+     - 96.2 / 75.9
+     - 177.4 / 140.9
+
+The least margin is 38.4 mV at ss_1v08_125, and the least of any single draw is 48.9 mV. The thresholds' sigma is 6.2 to 7.0 mV for up and 5.3 to 5.6 mV for dn. The row is met.
+
+Run: signoff sim signoff/sasir.toml cycle --samples 0 (schematic, 86 s of ngspice CPU time).
