@@ -243,3 +243,63 @@ Intermodulation of the summing pairs
 - Cause: the summing pairs. The core's own output holds -54.9 dBc on transistors and -51.8 dBc in the model, and the pairs alone give -33 dBc in the model. Their inputs swing 0.35 V peak for two 100 mV tones.
 - Fix: none. The row is a stretch row and stays printed as missed.
 - Run: signoff sim signoff/sasir.toml model at the three corners, and the two-tone check above.
+
+Irr windows and the Q swap's tail
+---------------------------------
+
+- Symptom: at ff_1v32_125 the irr bench opened at 11 us read irr_2m_db 0.64 dB higher than opened at 16 us (49.60 against 48.95 dB), while the window rows, which judge the 1% settling of the replica drop, passed both.
+- Cause: not the pole. Averaged over the clock period, the replica drop was within 0.02% of its final value from 11 us on, and the core's gate buses within 0.1 mV. The Q swap is a step whose size follows the tones' phase at the swap, and it leaves a tail of about 65 uV with a 0.48 us time constant in the differential output when the image window opens. The image response at 2 MHz is only about 47 uV, so the tail moves irr_2m_db by tenths of a decibel. The tones repeat every 4 us, so openings 4 us apart read alike: opened at 12 us, the same deck read 48.96 dB. With the tail fitted out of the image window, the runs opened at 11 and 12 us both give 49.16 dB, and the sign-off runs at tt_1v20_27 and ss_1v08_m40 (opened at 11 us) give 48.97 and 48.55 dB against the 49.36 and 48.91 dB they print. irr_min_db moves by 0.02 dB or less.
+- Fix: the window rows now also judge the replica drop's drift. A window opens only after the clock-period-averaged drop stays within 0.1% of its value at the end of the run, and a final stretch whose halves differ by more than half that band gives no value, which fails the post. The irr and psrr posts print this time (settle_fine_us) and the window start less it (window_fine_margin_us), and make crossings opens each whole-IP irr run at the loop alone's 0.1% time, rounded up after 0.5 us, and never before 12 us. The fixed schedule meets the new rows at every sign-off corner (table below), so it is unchanged. The swap's tail is not covered by any row yet, and irr_2m_db figures are comparable only between runs opened at the same phase of the tones.
+- Run: signoff sim signoff/sasir.toml irr at the three corners and psrr at tt_1v20_27, with --samples 0; the irr deck at ff_1v32_125 run by hand, opened at 11 and 12 us, with the gate buses, vtune and the core's outputs saved; the loop alone (bench/tuning.sp) at ff_1v32_125.
+
+.. list-table::
+   :header-rows: 1
+
+   * - run
+     - 1% settling
+     - 0.1% settling
+     - opening
+     - margin to 0.1%
+     - irr_min_db
+     - irr_2m_db
+     - CPU time
+   * - irr, tt_1v20_27
+     - 6.60 us
+     - 7.95 us
+     - 11 us
+     - 3.06 us
+     - 45.93
+     - 49.36
+     - 282 s
+   * - irr, ss_1v08_m40
+     - 6.88 us
+     - 9.77 us
+     - 11 us
+     - 1.23 us
+     - 45.05
+     - 48.91
+     - 257 s
+   * - irr, ff_1v32_125
+     - 6.86 us
+     - 7.79 us
+     - 16 us
+     - 8.21 us
+     - 45.68
+     - 48.95
+     - 370 s
+   * - psrr, tt_1v20_27
+     - 6.81 us
+     - 8.17 us
+     - 11 us
+     - 2.83 us
+     -
+     -
+     - 209 s
+   * - loop alone, ff_1v32_125
+     - 6.63 us
+     - 7.56 us
+     -
+     -
+     -
+     -
+     - 322 s

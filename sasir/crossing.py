@@ -97,7 +97,10 @@ def tuning(corner, folder):
     """The loop-alone start-up at one corner: its figures and the run's CPU time."""
     folder, header = prepare(corner, folder)
     log = simulate(expand(ROOT / "bench/tuning.sp", header, leaf_netlist(folder)), folder, "tuning")
-    figures = post.tuning(measure.read_wrdata(folder / "tuning.dat"))
+    columns = measure.read_wrdata(folder / "tuning.dat")
+    figures = post.tuning(columns)
+    drift = post.pole_drift(columns["time"], columns["a"] - columns["m"], post.STARTUP_FINAL_S)
+    figures["settle_fine_us"] = 1e6 * drift
     figures["cpu_s"] = post.cpu_seconds(log)
     return figures
 
@@ -113,6 +116,9 @@ BLOCK_BENCHES = {
     "replica": "bench/block/tune_replica.sp",
 }
 SWEEP = Path("build/crossings")
+IRR_EARLIEST_US = 12
+# The whole IP reached the 0.1% band 0.23 us after the loop alone at ff_1v32_125.
+DRIFT_MARGIN_US = 0.5
 FIGURE = re.compile(r"^([A-Za-z_]\w*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*$", re.M)
 
 
@@ -164,6 +170,13 @@ def whole_ip(corner, bench, folder, opening_us):
     return figures
 
 
+def irr_opening(settle_fine_us):
+    """Opening of the whole-IP irr windows in whole microseconds, from the loop alone's 0.1% settling."""
+    if not math.isfinite(settle_fine_us):
+        raise ValueError("the loop alone still drifts at the end of its run, so the irr windows cannot open")
+    return max(IRR_EARLIEST_US, math.ceil(settle_fine_us + DRIFT_MARGIN_US))
+
+
 def attempt(job):
     corner, bench, action = job
     try:
@@ -186,11 +199,10 @@ def sweep(corners, benches, jobs=2):
     extremes = []
     for corner, bench, status, figures in rows:
         if bench == "tuning" and status == "ok" and figures["code"] in (0, 3):
-            # The irr windows open 3 us after the loop alone settled there.
-            opening = max(12, math.ceil(figures["settle_us"] + 3))
-            for whole in ("startup", "irr"):
-                extremes.append((corner, whole, lambda c=corner, w=whole, o=opening:
-                                 whole_ip(c, w, SWEEP / c / w, o)))
+            fine = figures["settle_fine_us"]
+            extremes.append((corner, "startup", lambda c=corner: whole_ip(c, "startup", SWEEP / c / "startup", None)))
+            extremes.append((corner, "irr", lambda c=corner, f=fine:
+                             whole_ip(c, "irr", SWEEP / c / "irr", irr_opening(f))))
     with ThreadPoolExecutor(max_workers=jobs) as pool:
         rows += list(pool.map(attempt, extremes))
     return rows

@@ -10,7 +10,9 @@ from sasir import measure
 
 CLOCK_S = 125e-9
 RESET_CODE = 2
-FLAT = 5e-3  # largest drift between the halves of a final window, half the band
+SETTLED = 0.01  # band of the pole's settling
+DRIFT = 1e-3  # band of the pole's drift before a window opens
+FLAT = 0.5  # largest change between the halves of a final window, as a share of the band
 
 # WINDOWS AFTER THE OPENING
 # The decks open their windows at open_us and stop the run at the end of the
@@ -51,21 +53,31 @@ def opening(columns):
     return 1e-6 * float(values[0])
 
 
-def pole_settle(time, drop, final, start=0.0, periods=(CLOCK_S,)):
-    """Time after which the replica drop, averaged over one clock period, stays within 1% of final.
+def pole_settle(time, drop, final, start=0.0, periods=(CLOCK_S,), band=SETTLED):
+    """Time after which the replica drop, averaged over one clock period, stays within band of final.
 
     Each of periods is averaged out in turn, so a ripple of known period can be removed with the
-    clock's. A final window that still drifts gives no final value to settle to, so the time is
-    then nan.
+    clock's. A final window whose halves differ by more than FLAT of the band gives no final value
+    to settle to, so the time is then nan.
     """
     grid, mean = time, drop
     for period in periods:
         grid, mean = measure.period_average(grid, mean, period)
     middle = 0.5 * (final[0] + final[1])
-    halves = [np.mean(mean[(grid >= low) & (grid <= high)]) for low, high in ((final[0], middle), (middle, final[1]))]
-    if abs(halves[1] / halves[0] - 1) > FLAT:
+    halves = []
+    for low, high in ((final[0], middle), (middle, final[1])):
+        inside = (grid >= low) & (grid <= high)
+        if not np.any(inside):
+            raise ValueError("the run does not cover its final window")
+        halves.append(np.mean(mean[inside]))
+    if abs(halves[1] / halves[0] - 1) > FLAT * band:
         return float("nan")
-    return measure.settle_time(grid, mean, 0.01, final, start=start)
+    return measure.settle_time(grid, mean, band, final, start=start)
+
+
+def pole_drift(time, drop, final, start=0.0, periods=(CLOCK_S,)):
+    """Time after which the period-averaged replica drop stays within 0.1% of its final value."""
+    return pole_settle(time, drop, final, start=start, periods=periods, band=DRIFT)
 
 
 def first_high(time, value, level, start=0.0):
@@ -79,7 +91,14 @@ def first_high(time, value, level, start=0.0):
 
 def window_figures(time, drop, start, final, periods=(CLOCK_S,)):
     settle = pole_settle(time, drop, final, periods=periods)
-    return {"settle_us": 1e6 * settle, "window_start_us": 1e6 * start, "window_margin_us": 1e6 * (start - settle)}
+    fine = pole_drift(time, drop, final, periods=periods)
+    return {
+        "settle_us": 1e6 * settle,
+        "settle_fine_us": 1e6 * fine,
+        "window_start_us": 1e6 * start,
+        "window_margin_us": 1e6 * (start - settle),
+        "window_fine_margin_us": 1e6 * (start - fine),
+    }
 
 
 def irr(columns):

@@ -49,6 +49,34 @@ def test_results_table_keeps_failures(tmp_path):
     assert [r["status"] for r in records if r["bench"] == "opamp"] == ["failed: ngspice failed"]
 
 
+def test_irr_opening_from_the_drift_settling():
+    assert crossing.irr_opening(14.2) == 15
+    assert crossing.irr_opening(14.6) == 16
+    assert crossing.irr_opening(4.0) == crossing.IRR_EARLIEST_US
+    with pytest.raises(ValueError):
+        crossing.irr_opening(float("nan"))
+
+
+def test_sweep_opens_irr_at_the_drift_settling_and_fails_without_it(monkeypatch):
+    loops = {"ss_1v08_125": {"code": 3, "settle_us": 9.0, "settle_fine_us": 17.3},
+             "ff_1v32_125": {"code": 3, "settle_us": 9.0, "settle_fine_us": float("nan")}}
+    openings = {}
+
+    def whole_ip(corner, bench, folder, opening_us):
+        openings[corner, bench] = opening_us
+        return {"irr_2m_db": 48.0}
+
+    monkeypatch.setattr(crossing, "tuning", lambda corner, folder: loops[corner])
+    monkeypatch.setattr(crossing, "whole_ip", whole_ip)
+    rows = crossing.sweep(list(loops), [], jobs=1)
+    status = {(corner, bench): result for corner, bench, result, _ in rows}
+    assert openings[("ss_1v08_125", "irr")] == 18
+    assert status[("ss_1v08_125", "irr")] == "ok"
+    assert status[("ff_1v32_125", "startup")] == "ok"
+    assert status[("ff_1v32_125", "irr")].startswith("failed: the loop alone still drifts")
+    assert ("ff_1v32_125", "irr") not in openings
+
+
 def test_a_failed_case_is_recorded_not_raised():
     def broken():
         raise RuntimeError("tuning: ngspice failed\nmore lines")

@@ -1,9 +1,12 @@
+from pathlib import Path
+
 import numpy as np
 import pytest
 
 from sasir import measure, post
 
 VDD = 1.2
+CASES = Path(__file__).parent / "cases"
 
 
 def thermometer(time, steps):
@@ -102,7 +105,7 @@ def test_noise_on_the_lines_during_the_supply_ramp_is_no_step():
 
 # WINDOWS AND SETTLING
 
-def irr_columns(opening_us, tau=2e-6, rejection=0.01):
+def irr_columns(opening_us, tau=2e-6, rejection=0.01, step=0.5):
     time = np.linspace(0, (opening_us + 10) * 1e-6, 40001)
     freqs = measure.TONES_HZ
     wave = sum(np.sin(2 * np.pi * f * time + k) for k, f in enumerate(freqs))
@@ -111,9 +114,20 @@ def irr_columns(opening_us, tau=2e-6, rejection=0.01):
         "time": time,
         "inputs": 20e-3 * wave,
         "output": np.where(swapped, rejection, 1.0) * 10e-3 * wave,
-        "drop": 0.08 * (1 + 0.5 * np.exp(-time / tau)),
+        "drop": 0.08 * (1 + step * np.exp(-time / tau)),
         "open_us": np.full_like(time, opening_us),
     }
+
+
+def clock_ripple(time, depth=0.02):
+    """Relative ripple of the switched-capacitor clock, with its second harmonic."""
+    phase = 2 * np.pi * time / post.CLOCK_S
+    return depth * (np.sin(phase) + 0.3 * np.cos(2 * phase + 0.5))
+
+
+def write_columns(path, columns):
+    names = list(columns)
+    np.savetxt(path, np.column_stack([columns[name] for name in names]), header=" ".join(names), comments="")
 
 
 def test_irr_windows_follow_the_opening():
@@ -139,6 +153,61 @@ def test_irr_settling_has_no_value_while_the_image_window_drifts():
     assert np.isnan(post.irr(irr_columns(12.0, tau=6e-6))["settle_us"])
 
 
+def test_irr_drift_settling_known_answer():
+    # Averaging over the clock period delays an exponential by half a period.
+    columns = irr_columns(12.0, step=0.05)
+    columns["drop"] *= 1 + clock_ripple(columns["time"])
+    figures = post.irr(columns)
+    fine = 2 * np.log(50) + 0.0625
+    assert figures["settle_fine_us"] == pytest.approx(fine, abs=0.05)
+    assert figures["window_fine_margin_us"] == pytest.approx(12 - fine, abs=0.05)
+    assert figures["settle_us"] == pytest.approx(2 * np.log(5) + 0.0625, abs=0.05)
+
+
+def test_irr_window_inside_the_drift_band_has_a_negative_margin():
+    figures = post.irr(irr_columns(7.0, step=0.05))
+    final = 1 + 0.05 * 2 / 4 * (np.exp(-13 / 2) - np.exp(-17 / 2))
+    fine = 2 * np.log(0.05 / (1.001 * final - 1)) + 0.0625
+    assert figures["window_margin_us"] > 3
+    assert figures["window_fine_margin_us"] == pytest.approx(7 - fine, abs=0.02)
+    assert figures["window_fine_margin_us"] < 0
+
+
+def test_pole_drift_of_the_loop_alone():
+    time = np.linspace(0, 60e-6, 120001)
+    drop = 0.08 * (1 - 0.3 * np.exp(-time / 3e-6)) * (1 + clock_ripple(time))
+    assert 1e6 * post.pole_drift(time, drop, post.STARTUP_FINAL_S) == pytest.approx(
+        3 * np.log(300) + 0.0625, abs=0.05)
+    assert 1e6 * post.pole_settle(time, drop, post.STARTUP_FINAL_S) == pytest.approx(
+        3 * np.log(30) + 0.0625, abs=0.05)
+    with pytest.raises(ValueError):
+        post.pole_drift(time[time < 40e-6], drop[time < 40e-6], post.STARTUP_FINAL_S)
+
+
+def test_drift_at_the_end_of_the_run_has_no_value_and_fails(tmp_path, monkeypatch):
+    # A creep of 0.4% across the image window is flat enough for the 1% band, not for the drift band.
+    columns = irr_columns(12.0, step=0.05)
+    time = columns["time"]
+    columns["drop"] *= 1 + 0.004 * np.clip((time - 18e-6) / 4e-6, 0, None)
+    figures = post.irr(columns)
+    assert np.isfinite(figures["settle_us"]) and figures["window_margin_us"] > 0
+    assert np.isnan(figures["settle_fine_us"])
+    assert np.isnan(figures["window_fine_margin_us"])
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    write_columns(tmp_path / "irr.dat", columns)
+    (tmp_path / "run.log").write_text(LOG)
+    assert post.main(["post", "irr"]) == 1
+
+
+@pytest.mark.parametrize("case", ["irr_garbled.dat", "irr_ragged.dat", "irr_without_drop.dat", "irr_short.dat"])
+def test_irr_refuses_a_garbled_or_incomplete_file(tmp_path, monkeypatch, case):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    (tmp_path / "irr.dat").write_text((CASES / case).read_text())
+    (tmp_path / "run.log").write_text(LOG)
+    with pytest.raises((ValueError, KeyError)):
+        post.main(["post", "irr"])
+
+
 def test_irr_refuses_an_opening_that_moves():
     columns = irr_columns(12.0)
     columns["open_us"][-1] = 13.0
@@ -157,8 +226,10 @@ def test_psrr_known_answer_sign_and_window():
     assert figures["psrr_db"] == pytest.approx(40.0, abs=0.01)
     # The ripple's period is averaged out after the clock's, a delay of about 0.29 us.
     assert figures["window_margin_us"] == pytest.approx(12 - np.log(50) - 0.29, abs=0.05)
-    rippled = dict(quiet, drop=drop * (1 + 0.007 * np.sin(2 * np.pi * 2.2e6 * time)))
+    assert figures["window_fine_margin_us"] == pytest.approx(12 - np.log(500) - 0.29, abs=0.05)
+    rippled = dict(quiet, drop=drop * (1 + 0.007 * np.sin(2 * np.pi * 2.2e6 * time) + clock_ripple(time)))
     assert post.psrr(rippled)["window_margin_us"] == pytest.approx(figures["window_margin_us"], abs=0.05)
+    assert post.psrr(rippled)["window_fine_margin_us"] == pytest.approx(figures["window_fine_margin_us"], abs=0.05)
     loud = dict(quiet, output=40e-3 * np.sin(2 * np.pi * 2.2e6 * time))
     assert post.psrr(loud)["psrr_db"] == pytest.approx(-6.02, abs=0.01)
 
