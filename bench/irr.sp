@@ -15,9 +15,10 @@ SASIR image rejection from power-up, whole IP on transistors
 
 * WINDOWS
 * The wanted window runs 4 us from the opening, the Q pair is swapped at its
-* end, and the image window runs 4 us after 2 us of settling.
+* end, and the image window runs 4 us after 3 us of settling. The swap's step
+* leaves a tail of 0.48 us in the output, which 2 us let into the 2 MHz image.
 bswap swap 0 v = time > 1e-6 * (v(open_us) + 4) ? 1 : 0
-bdone done 0 v = time > 1e-6 * (v(open_us) + 10) ? 1 : 0
+bdone done 0 v = time > 1e-6 * (v(open_us) + 11) ? 1 : 0
 
 * Tones of 10 mV on every pin
 xsource in_ip in_qp in_in in_qn swap sasir_quadrature vcm=0.75 amp=10m

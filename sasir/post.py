@@ -18,7 +18,7 @@ FLAT = 0.5  # largest change between the halves of a final window, as a share of
 # The decks open their windows at open_us and stop the run at the end of the
 # last window, so these spans must match bench/irr.sp and bench/psrr.sp.
 WANTED_S = 4e-6
-SWAP_SETTLE_S = 2e-6
+SWAP_SETTLE_S = 3e-6
 IMAGE_S = 4e-6
 DFT_S = 5e-6
 

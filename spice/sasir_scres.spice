@@ -1,4 +1,4 @@
-.subckt sasir_scres vdd vss b m h phi1 phi2 clkok vbn vbp
+.subckt sasir_scres vdd vss b m h phi1 phi2 clkok vbn vbp e3
 * PHASE DRIVERS
 xmn1a p1b phi1 vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; drives two dummies
 xmp1a p1b phi1 vdd vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u ; balanced edges
@@ -10,22 +10,26 @@ xmn2b p2 p2b vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.6
 xmp2b p2 p2b vdd vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u ; balanced edges
 
 * SWITCHED CAPACITOR
-xcsc top m cap_cmim w=48.06u l=48.06u ; 3.472 pF, 1/(8 MHz x 36 kohm)
-xms1 top p1 b vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u ; settles C_sc in 10 time constants at ss
-xmd1t top p1b top vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; half-size dummy
-xmd1b b p1b b vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; half-size dummy
-xms2 top p2 m vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u ; settles C_sc in 10 time constants at ss
-xmd2t top p2b top vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; half-size dummy
-xmd2m m p2b m vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; half-size dummy, keeps the gate charge off M
+xcsc top m cap_cmim w=47.84u l=47.84u ; 3.441 pF, 1/(8 MHz x 36 kohm) less 0.9% for the charge that the switches and H add
+xms1 top p1 b vss sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u ; 2u left 1% unsettled at ss, 125 C, 1.08 V
+xmd1t top p1b top vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u ; half-size dummy
+xmd1b b p1b b vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u ; half-size dummy
+xms2 top p2 m vss sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u ; as xms1
+xmd2t top p2b top vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u ; half-size dummy
+xmd2m m p2b m vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u ; half-size dummy, keeps the gate charge off M
+
+* CODE-3 UNIT
+xcu top cu cap_cmim w=3.4u l=3.4u ; 17.9 fF, 0.52% for the notch that code 3's triodes pull down
+xmcu cu e3 m vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; static, moves only with the code
 
 * SMOOTHING
 xcb1 b m cap_cmim w=76u l=76u ; half of C_B, 5 C_sc in all, B settles in 0.6 us
 xcb2 b m cap_cmim w=76u l=76u ; half of C_B, 5 C_sc in all, B settles in 0.6 us
 
 * HOLD
-xch h m cap_cmim w=31.6u l=31.6u ; 1.5 pF, small for a short tracking lag
-xms3 h p1 b vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u ; H tracks the ramp of B within 1 ns
-xmd3 h p1b h vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; half-size dummy
+xch h m cap_cmim w=44.7u l=44.7u ; 3 pF, so that A1's input and the ripple on M move H less
+xms3 h p1 b vss sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u ; H tracks the ramp of B within 1 ns
+xmd3 h p1b h vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u ; half-size dummy
 
 * CLOCK DETECTOR
 * Each phase empties a ramp of its own, so a clock that stops with one phase

@@ -47,7 +47,7 @@ xmt32 t32 g3 m vss sg13_lv_nmos w=1.36u l=4u ng=8 as=0.3094p ad=0.2584p ps=5.34u
 xa2 vdd vss s tap m vbp vbn sasir_opamp
 
 * SWITCHED-CAPACITOR RESISTOR
-xsc vdd vss b m h phi1 phi2 clkok vbn vbp sasir_scres
+xsc vdd vss b m h phi1 phi2 clkok vbn vbp e3 sasir_scres
 
 * LOOP AMPLIFIER AND GATE FILTER
 xa1 vdd vss a h o1 vbp e1b e2b e3b sasir_loopamp

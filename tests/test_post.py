@@ -106,7 +106,7 @@ def test_noise_on_the_lines_during_the_supply_ramp_is_no_step():
 # WINDOWS AND SETTLING
 
 def irr_columns(opening_us, tau=2e-6, rejection=0.01, step=0.5):
-    time = np.linspace(0, (opening_us + 10) * 1e-6, 40001)
+    time = np.linspace(0, (opening_us + 11) * 1e-6, 44001)
     freqs = measure.TONES_HZ
     wave = sum(np.sin(2 * np.pi * f * time + k) for k, f in enumerate(freqs))
     swapped = time >= (opening_us + 4) * 1e-6
@@ -142,7 +142,7 @@ def test_irr_windows_follow_the_opening():
 def test_irr_margin_goes_negative_when_the_loop_settles_late():
     figures = post.irr(irr_columns(10.0, tau=3e-6))
     # The final value is the image window's own mean, a little above the true one.
-    final = 1 + 0.5 * 3 / 4 * (np.exp(-16 / 3) - np.exp(-20 / 3))
+    final = 1 + 0.5 * 3 / 4 * (np.exp(-17 / 3) - np.exp(-21 / 3))
     expected = -3 * np.log((1.01 * final - 1) / 0.5)
     assert figures["settle_us"] == pytest.approx(expected, abs=0.1)
     assert figures["window_margin_us"] == pytest.approx(10 - expected, abs=0.1)
@@ -166,7 +166,7 @@ def test_irr_drift_settling_known_answer():
 
 def test_irr_window_inside_the_drift_band_has_a_negative_margin():
     figures = post.irr(irr_columns(7.0, step=0.05))
-    final = 1 + 0.05 * 2 / 4 * (np.exp(-13 / 2) - np.exp(-17 / 2))
+    final = 1 + 0.05 * 2 / 4 * (np.exp(-14 / 2) - np.exp(-18 / 2))
     fine = 2 * np.log(0.05 / (1.001 * final - 1)) + 0.0625
     assert figures["window_margin_us"] > 3
     assert figures["window_fine_margin_us"] == pytest.approx(7 - fine, abs=0.02)

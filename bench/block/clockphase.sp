@@ -31,7 +31,7 @@ rsource drive clk_ref 50
 * with I0.
 vm m 0 0.31
 ib vdd b pwl(0 0 1u 2.2u)
-xsc vdd 0 b m h phi1 phi2 clkok vbn vbp sasir_scres
+xsc vdd 0 b m h phi1 phi2 clkok vbn vbp e3 sasir_scres
 
 * WINDOW AND LOCK DECISIONS
 * The search sees vtune inside the window and the loop in lock, so it holds

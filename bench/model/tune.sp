@@ -38,9 +38,16 @@ xtune vdd 0 fip fqp fin fqn g0 g1 g2 g3 vtune s phi1 phi2 e1 e2 e3 clkok more le
 .options method=trap reltol=1e-3
 .control
 set num_threads=1
-save v(xtune.a) v(xtune.m) v(s) v(vtune) @n.xtune.xmia.nsg13_lv_pmos[ids]
+save v(xtune.a) v(xtune.m) v(s) v(vtune) v(e3) v(vdd) @n.xtune.xmia.nsg13_lv_pmos[ids]
 tran 1n 13u 0 2n
 let csc = @c.xtune.xsc.xcsc.c1[capacitance]
+
+* CODE-3 UNIT
+* At code 3 the unit switched beside C_sc is part of the switched capacitance.
+let last = length(v(e3)) - 1
+if v(e3)[last] > v(vdd)[last] / 2
+  let csc = csc + @c.xtune.xsc.xcu.c1[capacitance]
+end
 let drop = v(xtune.a) - v(xtune.m)
 let i0 = @n.xtune.xmia.nsg13_lv_pmos[ids]
 
