@@ -79,12 +79,12 @@ bench: deps rtl extracted
 CROSSINGS ?=
 BENCHES ?=
 JOBS ?= 2
-crossings: deps rtl
+crossings: deps rtl extracted
 	JOBS=$(JOBS) $(PYTHON) -m sasir.crossing sweep "$(CROSSINGS)" "$(BENCHES)"
 
 # make spread [SEEDS=10]
 SEEDS ?= 10
-spread: deps rtl
+spread: deps rtl extracted
 	JOBS=$(JOBS) $(PYTHON) -m sasir.spread $(SEEDS) $(CORNER)
 
 # THE MODEL

@@ -74,12 +74,12 @@ def simulate(deck, folder, name):
 
 
 def leaf_netlist(folder):
-    """The leaf cells from signoff, or from spice/ when a bench is run by hand."""
+    """The leaf cells from signoff, or, when a bench is run by hand, as signoff gives them: the core extracted."""
     netlist = os.environ.get("SIGNOFF_NETLIST")
     if netlist:
         return netlist
     path = Path(folder, "leaf_cells.spice")
-    path.write_text("".join(schematic.read_text() for schematic in kit.leaf_schematics()))
+    path.write_text(kit.leaf_netlist_text())
     return str(path)
 
 
@@ -211,7 +211,8 @@ def sweep(corners, benches, jobs=2):
 TABLE_FIGURES = {
     "tuning": ("code", "settle_us", "ready_us", "wrong_way_steps", "vtune_v"),
     "startup": ("code", "settle_us", "bias_start_us", "ready_us", "wrong_way_steps", "idd_ma"),
-    "irr": ("irr_min_db", "irr_2m_db", "gain_min_db", "gain_max_db", "ripple_db", "window_margin_us"),
+    "irr": ("irr_min_db", "irr_2m_db", "gain_min_db", "gain_max_db", "ripple_db", "window_margin_us",
+            "window_fine_margin_us"),
 }
 
 

@@ -57,6 +57,21 @@ def leaf_schematics(config=ROOT / "signoff/sasir.toml"):
     return [ROOT / name for name in files]
 
 
+def leaf_netlist_text(config=ROOT / "signoff/sasir.toml"):
+    """The configured cells as signoff simulates them: a drawn cell's extracted netlist, the others' schematics."""
+    parts = []
+    for cell in configured_cells(config):
+        if "extracted" in cell:
+            extracted = ROOT / cell["extracted"]
+            if not extracted.is_file():
+                raise RuntimeError(f"{extracted} is missing: run make extracted")
+            parts.append(extracted.read_text())
+        else:
+            schematic = cell["schematic"]
+            parts += [(ROOT / name).read_text() for name in ([schematic] if isinstance(schematic, str) else schematic)]
+    return "\n".join(parts)
+
+
 def pdk_root():
     root = os.environ.get("PDK_ROOT")
     if not root or not Path(root, KIT).is_dir():

@@ -630,18 +630,8 @@ def by_hand_environment(corner, folder):
     kit.spiceinit(folder)
     header = folder / "header.spice"
     header.write_text(kit.header(corner))
-    parts = []
-    for cell in kit.configured_cells():
-        if "extracted" in cell:
-            extracted = ROOT / cell["extracted"]
-            if not extracted.is_file():
-                raise RuntimeError(f"{extracted} is missing: run make extracted")
-            parts.append(extracted.read_text())
-        else:
-            schematic = cell["schematic"]
-            parts += [(ROOT / name).read_text() for name in ([schematic] if isinstance(schematic, str) else schematic)]
     netlist = folder / "cells.spice"
-    netlist.write_text("\n".join(parts))
+    netlist.write_text(kit.leaf_netlist_text())
     return {"header": str(header), "netlist": str(netlist), "dir": str(folder)}
 
 
