@@ -61,6 +61,21 @@ the final values from 55 to 60 us.
    * - cross_fast
      - ff, -40 C, bcs, 1.32 V
      - the search steps down to code 1 and settles within 50 us
+   * - pole_code3
+     - ss and ff, 125 C, wcs, 1.08 V
+     - the last pole that the clocked loop places at code 3, within 1% of 2.77 MHz
+   * - pole_code1
+     - ff, -40 C, bcs, 1.32 V
+     - the last pole that the clocked loop places at code 1, within 1% of 2.77 MHz
+   * - cycle
+     - ss and ff, -40 and 125 C, 1.08 V
+     - the code search's margin against cycling, nominal less three sigma of the window's mismatch
+
+The pole benches find the code in the operating point on the averaged
+switched capacitor, run the clocked loop alone with the core as its load for
+20 us at that code, and search the extracted core's last image notch at the
+gate voltage and S that it settled to (sasir/pole.py). The model bench does
+the same at the three sign-off corners from its own 13 us transient.
 
 The sweep
 ---------
@@ -72,8 +87,10 @@ bcs) and against them (ss with bcs, ff with wcs). The benches are follower,
 sum, opamp, window, bias (with the reference loop's phase margin), the core's
 ac bench ppf_ac, the replica's DC bench and the loop alone. Where the loop
 alone ends at code 0 or 3, the whole IP's startup and irr benches follow at
-that crossing, with the irr windows opened 3 us after the settling that the
-loop alone showed there.
+that crossing. The irr windows open once the loop alone's replica drop has
+stayed within 0.1% of its final value, 0.5 us later and rounded up to a whole
+microsecond, and never before 12 us. Run by hand, every bench takes the cells
+as signoff gives them, with the core's extracted netlist.
 
 The sweep runs ``JOBS`` simulations at once (two unless set, and at most one a core), writes
 every figure to build/crossings/results.csv and the main ones to

@@ -350,3 +350,31 @@ Irr windows and the Q swap's tail
      -
      -
      - 322 s
+
+The Q swap's settling was then lengthened from 2 to 3 us (bench/irr.sp and the post), which leaves e^-6 of the tail, about 0.2% of the 2 MHz image, in the image window. The whole-IP figures of the CI run named in "Bench times" are taken with it.
+
+Where the loop puts the last pole
+---------------------------------
+
+- Symptom: wherever the search ended at code 3 the whole IP rejected the image by 43.3 to 44.2 dB, against 45.9 dB at code 2, and no row measured where the loop placed the pole.
+- Measurement: sasir/pole.py finds the extracted core's last image notch (the null of the image sequence at the core's outputs between 2.45 and 3.15 MHz, in an AC of the whole IP) at the code, gate voltage and S that the clocked loop settles to, as an error from 2.77 MHz. The static part is the same search at the operating point of the loop on the averaged switched capacitor, and the transient part is the difference. A second AC 4 mV higher gives the notch's slope, so the error is also given in mV of vtune, beside the gate voltage's distance above the window's lower threshold (dn_margin_mv). The model bench prints it at the sign-off corners from its own tune transient, and the benches pole_code3 and pole_code1 at the crossings that end at codes 3 and 1.
+- Cause: the error is the sum of the terms below, each measured by changing one thing at a time. Pole errors are in percent, positive for a notch above 2.77 MHz.
+
+  - Switch settling. With 2u switches C_sc did not settle in the 31 ns phases on slow transistors at 1.08 V. f C_sc R_rep read 1.0082 at ss_1v08_m40 and 1.021 at ss, 125 C, wcs, 1.08 V, where the 13 us transient was still moving. The pole sat 1% or more low there.
+  - Switch charge and junctions. Wider switches settle but add charge. f C_sc R_rep at tt_1v20_27 fell from 0.9926 with ideal switches to 0.9894 with 4u and 0.9843 with 6u. At ff, -40 C, bcs, 1.32 V it fell from 0.9918 to 0.9870 and 0.9827.
+  - The hold H against M. Even with ideal switches f C_sc R_rep is 0.992 to 0.995 at every corner. The loop servoes the mean of H - M, but H follows the charge-sharing dip of B during phi1 (81.5 mV rising to 84.6 mV at tt) and moves with the ripple on M while held. The mean came out 0.64 mV below the end-of-phi1 value that sets the charge. A 3 pF hold instead of 1.5 pF gave 0.9954, and 20 pF from M to vss gave 0.9946.
+  - C_sc against C3 with their parasitics. At tt, code 2, on the averaged capacitor, the notch sat +0.47% high on the schematic core and +0.19% on the extracted one. The drawn core's wiring costs 0.28% at code 2 and 0.36% at code 3.
+  - The replica against R3. At the drop that the loop holds, the replica conducts 0.03% more than a zero-bias R3 at code 2 and 0.22% more at code 3 (schematic, tt_1v20_27). R3's conductance at 2.77 MHz is 0.10% below its DC value at code 2 and 0.30% below at code 3, because its triode channels are distributed RC lines. Their reactive part, a negative 51 fF across R3 at code 2 and 77 fF at code 3, also makes the notch shallower and pulls the cascade's null lower. Together these leave code 3's notch 0.9% below code 2's at the same corner. The DC replica sees none of it.
+  - A1 and A2. A - H is 0.02 to 0.07 mV at the operating point, under 0.1% of the 50 to 107 mV drop. A2 holds the replica's centre within 1 mV of S, which matters only through the replica's curvature.
+  - Common mode. The core and the replica sit at the same S from the same followers, so the core's S is the loop's own.
+- Fix: xms1 and xms2 are 4u with 2u dummies, so C_sc settles at every corner. The hold is 3 pF with a 4u switch, which recovers 0.2% of the H term. C_sc is trimmed by 0.9% (47.84 um) for the charge that the switches and the hold add on average. A 17.9 fF unit beside C_sc is switched to M by e3, so at code 3 the reference is 0.52% larger and offsets the notch that code 3's triodes pull down. The unit's switch is static, so it adds no switching charge. 6u switches gave a narrower spread but took f C_sc R_rep below the 0.989 of the row tune_rc_product, so 4u was kept.
+- Result: placed pole +0.17% at tt_1v20_27, +0.01% at ss_1v08_m40 and +0.20% at ff_1v32_125 (code 2), -0.35% and -0.43% at ss and ff, 125 C, wcs, 1.08 V (code 3), and +0.48% at ff, -40 C, bcs, 1.32 V (code 1). In gate voltage that is -1.1 to +2.5 mV, against 55 to 163 mV of distance above the window's lower threshold. Before the fix the same points read about -1.4% at the slow hot crossing (static -0.39%, f C_sc R_rep still above 1.02).
+- Run: sasir.pole's steps run by hand at the six points on the extracted core, before and after each change (switch widths 2u, 2.5u, 3u, 4u and 6u, ideal switches, hold and M capacitance, the code-3 unit), and the tune transient with H, M, B and the C_sc top plate written out at tt_1v20_27.
+
+Narrowing the code-3 step
+-------------------------
+
+- Symptom: code 3 runs at the least triode overdrive, where the triodes' distributed RC costs the most, so a narrower step from code 2 to code 3 was tried (6 units in place of 8).
+- Cause: at ss, 125 C, wcs, 1.08 V, the corner that needs the most conductance, vtune rose from 0.884 to 0.978 V, above the window's upper threshold and 102 mV from vdd, where A1 has no room left. The code-3 notch did move up (from -0.39% to +0.10% on the averaged capacitor).
+- Fix: none. The step stays at 4 to 8 units and code 0 stays a reserve that no crossing uses. The code-3 unit beside C_sc takes the notch's shift instead, and the row search_cycle_margin holds the search's margin.
+- Run: sasir.pole's static steps by hand with the g3 fingers of R1, R2, R3 and the replica halved, schematic core, at tt_1v20_27 and both 125 C, wcs, 1.08 V crossings.

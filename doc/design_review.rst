@@ -193,3 +193,49 @@ plan went to revision 3.
      - minor
      - the core's bench (bench/core.sp) bisects vtune at code 2 until the image notch of the last stage lies at 2.77 MHz, drives the core through the followers' output resistance and loads it with the summing pair's input capacitance
      - row core_image_rejection of signoff/sasir_core.toml at three corners on the extracted core
+
+Review of the search, the corners and the drawn core
+----------------------------------------------------
+
+The landed lock pair, crossings and drawn core were read with a whole CI run
+on a fresh clone, runs of the project's decks at combinations that CI never
+ran, and the netlists, logic, layout and pending list. A second reading of
+revision 4 checked the planned work against the files. The loop's findings
+are below. The findings on CI's cost, the notes on the rppd bodies'
+capacitance, the datasheet's labels and the core's row order (W2 to W5, X2)
+are kept with the work that mends them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 28 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - W1
+     - where the search ends at code 3 the whole IP rejects the image by 43.3 to 44.2 dB against 45.9 dB at code 2, and no row says where the loop puts the pole
+     - serious
+     - the placed pole is measured (the extracted core's last notch at the loop's own code, gate voltage and S) and split into its terms (design note "Where the loop puts the last pole"). The switched capacitor's switches now settle at the slow hot corner, the hold is 3 pF, C_sc is trimmed for the charge that the switches and the hold add, and a unit switched in at code 3 offsets the notch that code 3's triodes pull down
+     - rows pole_placement (model bench, three corners), pole_placement_code3 and pole_placement_code1; whole-IP irr at the code-3 crossings (note "Crossings and the loop alone")
+   * - W6
+     - code 0 is final at no crossing while code 3 runs at the least overdrive, so the coarse range looks off centre
+     - minor
+     - not re-centred. Narrowing the 2-to-3 step to 6 units put vtune 102 mV from vdd at ss, 125 C, wcs, 1.08 V, above the upper threshold (design note "Narrowing the code-3 step"), and larger units would cut code 3's overdrive further. Code 0 stays a reserve, and code 3's notch is corrected in the reference instead
+     - rows pole_placement_code3 and search_cycle_margin; the dn_margin_mv figures of the pole benches
+   * - X1
+     - the search is free of cycles only while up asserts at more than twice the overdrive at which dn asserts, plus the hysteresis, and no row holds that margin
+     - serious
+     - bench cycle finds the window's thresholds (nominal and eight mismatch draws) and R3's conductance at each code at the four 1.08 V crossings, and maps each step both ways; the least margin, less three sigma, is 38.4 mV
+     - row search_cycle_margin; the logic's testbench shows what a cycling search does (cycle_steps)
+   * - X3
+     - rows on the placed pole at the sign-off corners and one code-3 crossing would leave out ff, 125 C, wcs, 1.08 V and code 1, and at code 3 a millivolt costs more
+     - serious
+     - rows at both 125 C, wcs, 1.08 V crossings (the worse of the two), at ff, -40 C, bcs, 1.32 V (code 1) and at the sign-off corners; each bench also prints the error in mV of vtune, the notch's slope per mV and the gate voltage's distance above the lower threshold
+     - benches pole_code3, pole_code1 and model
+   * - X4
+     - the irr windows open a fixed time after the 1% settling, and hot runs opened early read up to 0.56 dB high
+     - minor
+     - the window rows now also judge the replica drop's drift below 0.1%, and make crossings opens at the loop alone's 0.1% time. The high reading was the Q swap's tail in the image window, not the pole, so the swap now settles 3 us (design note "Irr windows and the Q swap's tail")
+     - rows irr_window_after_drift, irr_window_after_drift_mismatch and psrr_window_after_drift
