@@ -111,11 +111,14 @@ figures.
 Results
 -------
 
-The whole sweep was run once on the schematic with ``make crossings JOBS=5``,
-after the lock pair, the new loop amplifier and the halved smoothing
-capacitor were in place. The table gives the main figures of each crossing.
-Every run finished. Whole-IP runs were made at the three crossings where the
-loop alone ends at code 3; no crossing ends at code 0.
+The whole sweep was run once with ``make crossings JOBS=5`` on the extracted
+core, after the switched capacitor's switches, hold, trim and code-3 unit
+were changed and the irr windows moved to the 0.1% criterion (design notes
+"Where the loop puts the last pole" and "Irr windows and the Q swap's tail").
+The table gives the main figures of each crossing, from
+build/crossings/results.csv. Every run finished. Whole-IP runs were made at
+the three crossings where the loop alone ends at code 3; no crossing ends at
+code 0.
 
 .. list-table::
    :header-rows: 1
@@ -128,42 +131,42 @@ loop alone ends at code 3; no crossing ends at code 0.
      - bias margin
      - replica error
    * - ss_1v08_m40
-     - 2, 5.7 us, 24.5 us
+     - 2, 6.9 us, 24.5 us
      - not run
      - +16 mV
      - -55 mV
      - 79 deg
-     - +0.01%
+     - +0.00%
    * - ss_1v08_m40_rbcs_cbcs
-     - 1, 10.1 us, 32.5 us
+     - 1, 10.2 us, 32.5 us
      - not run
      - +16 mV
      - -55 mV
      - 77 deg
-     - +0.08%
+     - +0.29%
    * - ss_1v32_m40
-     - 2, 6.4 us, 24.4 us
+     - 2, 6.6 us, 24.4 us
      - not run
      - +15 mV
      - +178 mV
      - 79 deg
-     - +0.01%
+     - +0.00%
    * - ss_1v32_m40_rbcs_cbcs
-     - 1, 9.9 us, 32.4 us
+     - 1, 10.0 us, 32.4 us
      - not run
      - +15 mV
      - +178 mV
      - 76 deg
-     - +0.08%
+     - +0.29%
    * - ss_1v08_125
-     - 3, 17.0 us, 32.4 us
-     - 43.4 dB, 48.0 dB, 1.05 dB
+     - 3, 17.8 us, 32.4 us
+     - 44.8 dB, 48.8 dB, 1.15 dB
      - -51 mV
      - -52 mV
      - 83 deg
-     - +0.00%
+     - -0.11%
    * - ss_1v08_125_rbcs_cbcs
-     - 2, 6.6 us, 24.4 us
+     - 2, 6.8 us, 24.4 us
      - not run
      - -51 mV
      - -51 mV
@@ -171,13 +174,13 @@ loop alone ends at code 3; no crossing ends at code 0.
      - -0.06%
    * - ss_1v32_125
      - 3, 15.0 us, 32.4 us
-     - 45.8 dB, 49.4 dB, 1.07 dB
+     - 45.1 dB, 49.0 dB, 1.15 dB
      - -53 mV
      - +183 mV
      - 83 deg
-     - -0.03%
+     - -0.14%
    * - ss_1v32_125_rbcs_cbcs
-     - 2, 6.1 us, 24.4 us
+     - 2, 6.3 us, 24.4 us
      - not run
      - -53 mV
      - +184 mV
@@ -189,56 +192,56 @@ loop alone ends at code 3; no crossing ends at code 0.
      - +16 mV
      - +34 mV
      - 76 deg
-     - +0.12%
+     - +0.33%
    * - ff_1v08_m40_rwcs_cwcs
-     - 2, 7.0 us, 24.4 us
+     - 2, 7.1 us, 24.4 us
      - not run
      - +16 mV
      - +33 mV
      - 79 deg
-     - +0.01%
+     - +0.00%
    * - ff_1v32_m40
-     - 1, 10.0 us, 32.4 us
+     - 1, 10.1 us, 32.4 us
      - not run
      - +14 mV
      - +273 mV
      - 76 deg
-     - +0.12%
+     - +0.33%
    * - ff_1v32_m40_rwcs_cwcs
-     - 2, 6.4 us, 24.4 us
+     - 2, 6.6 us, 24.4 us
      - not run
      - +14 mV
      - +272 mV
      - 78 deg
-     - +0.00%
+     - -0.00%
    * - ff_1v08_125
-     - 2, 7.0 us, 24.4 us
+     - 2, 7.2 us, 24.4 us
      - not run
      - -53 mV
      - +50 mV
      - 82 deg
-     - -0.15%
+     - -0.14%
    * - ff_1v08_125_rwcs_cwcs
-     - 3, 17.2 us, 32.4 us
-     - 43.3 dB, 48.0 dB, 1.13 dB
+     - 3, 17.9 us, 32.4 us
+     - 44.6 dB, 48.9 dB, 1.22 dB
      - -53 mV
      - +49 mV
      - 85 deg
-     - -0.17%
+     - -0.28%
    * - ff_1v32_125
-     - 2, 6.6 us, 24.5 us
+     - 2, 6.8 us, 24.5 us
      - not run
      - -54 mV
      - +288 mV
      - 81 deg
      - -0.17%
    * - ff_1v32_125_rwcs_cwcs
-     - 2, 9.5 us, 24.5 us
+     - 2, 9.2 us, 24.5 us
      - not run
      - -54 mV
      - +287 mV
      - 84 deg
-     - -0.23%
+     - -0.33%
 
 At every crossing the window's four level checks hold (up asserted above and
 released below its threshold, dn asserted below and released above its own),
@@ -249,11 +252,18 @@ What the sweep shows:
 
 - The search reaches code 3 at ss, 125 C, wcs at both supplies and at ff,
   125 C, wcs, 1.08 V, and code 1 at every -40 C crossing with bcs passives.
-  Settling stays within 17.2 us and ready within 32.5 us, against the
+  Settling stays within 17.9 us and ready within 32.5 us, against the
   specification's 50 us.
-- Where the code reaches 3, the whole IP rejects the image by 43.3 dB or more
-  across the band, with 1.13 dB of ripple at most and the gain within -3.6
-  and -2.1 dB.
+- Where the code reaches 3, the whole IP rejects the image by 44.62 dB or
+  more across the band, against 43.3 dB before the switched capacitor was
+  changed. Two of the three miss the 45 dB goal: ff, 125 C, wcs, 1.08 V at
+  44.62 dB and ss, 125 C, wcs, 1.08 V at 44.78 dB. ss, 125 C, wcs, 1.32 V
+  gives 45.13 dB. The 2 MHz figures are 48.85 to 49.02 dB, ripple is 1.22 dB
+  at most and the gain lies within -3.8 and -2.2 dB. The windows opened 18 to
+  23 us after power-up, 0.8 to 1.1 us after the loop's 0.1% settling. The
+  pole that the loop places at the two 1.08 V crossings is 0.35% and 0.43% low
+  (benches pole_code3), so what is left is the shallower notch of R3 at code 3
+  rather than its place.
 - The reference amplifier's output NMOS is in triode at 0.12 V out at every
   125 C crossing (-51 to -54 mV), as at ff_1v32_125. In the loop its output
   sits at M, 0.24 V or more, where it keeps 118 mV or more (startup bench).
@@ -263,11 +273,12 @@ What the sweep shows:
   hold S at 0.28 to 0.35 V, where the tail keeps 28 mV (ss_1v08_m40), so the
   pairs work there, but the block misses its own headroom target at a common
   mode that only the fast corners reach. It is listed in signoff/pending.
-- The replica's centre sits 1.23 mV above S at ff, 125 C, wcs, 1.08 V, outside
-  the 1 mV of the row replica_centring that holds at the sign-off corners
-  (0.95 mV at ff_1v32_125). It is listed in signoff/pending.
-- The core's ac bench holds its buses at 0.824 V with code 2, so its figures
-  at the crossings (24.9 to 43.1 dB) are not tuned figures and judge nothing.
+- The replica's centre sits 1.22 mV above S at ff, 125 C, wcs, 1.08 V (whole
+  IP start-up), outside the 1 mV of the row replica_centring that holds at
+  the sign-off corners. It is listed in signoff/pending.
+- The core's ac bench and the replica bench hold code 2 with fixed buses, so
+  their figures at the crossings judge nothing where the loop would choose
+  another code.
 
 The loop at every code
 ----------------------
@@ -381,6 +392,10 @@ bench's first transient, because the second one, with A2's current moved,
 adds nothing to the spread. ``SEEDS`` and ``CORNER`` change the run, and the
 figures are written to build/spread/CORNER.csv.
 
-The ten-seed run at tt_1v20_27 (``make spread``, schematic) gave a mean of
-0.99820, a sigma of 0.216% (0.65% at 3 sigma, against the 1.1% random part of
-the loop's budget), and seeds from 0.99459 to 1.00192.
+The ten-seed run at tt_1v20_27 (``make spread``, extracted core, after the
+switched capacitor's switches, hold and trim were changed) gave a mean of
+0.99205, a sigma of 0.221% (0.66% at 3 sigma, against the 1.1% random part of
+the loop's budget), and seeds from 0.98722 to 0.99492. The mean sits 0.8%
+below 1 by design, because C_sc is trimmed by 0.9% for the charge that its
+switches and the hold add (design note "Where the loop puts the last pole"),
+so only the spread about it is random.

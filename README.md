@@ -122,7 +122,7 @@ CI runs `.ci/run`, which checks the tools, runs `make test`, builds the layout a
 | flow/ | the OpenROAD-flow-scripts configuration, constraints and run script of the logic |
 | layout/ | the core's drawing script: sasir_ppf.py (placement, capacitors, woven buses, rails and pins), rtune.py (the three tunable resistors) and kit.py (layers and the kit's PCells) |
 | bench/ | the whole-IP benches (irr, psrr, startup), the model bench's tune and two-tone decks under bench/model/, the loop-alone benches (tuning, clockstop), block benches under bench/block/ (bias, clockphase, follower, lock, opamp, ppf_ac, sum, tune_replica, tune_tran, window), and the shared source, clock, rails, aggressor, schedule and small-signal stand-ins under bench/fixture/ |
-| sasir/ | Python: kit set-up, gm/ID tables, chain matrix, budget, measurements and posts, the loop and noise benches (smallsignal), the bias loop's margin (biasloop), the code search's decisions (codes), the crossing and spread sweeps (crossing, spread), the simulation netlist of the extracted core (extraction), the LU.b and wide-metal rule measurement (kitrules), the model (model) and its bench (modelbench), the flow's report reader (flowreport), and the datasheet and its plots (datasheet, plots) |
+| sasir/ | Python: kit set-up, gm/ID tables, chain matrix, budget, measurements and posts, the loop and noise benches (smallsignal), the bias loop's margin (biasloop), the code search's decisions (codes) and its margin against cycling (cycle), the placed pole (pole), the crossing and spread sweeps (crossing, spread), the simulation netlist of the extracted core (extraction), the LU.b and wide-metal rule measurement (kitrules), the model (model) and its bench (modelbench), the flow's report reader (flowreport), and the datasheet and its plots (datasheet, plots) |
 | tests/ | pytest, tests/cases/ for inputs written here, tests/faults/ for planted faults |
 | doc/ | the datasheet (datasheet.md and its plots, made by `make datasheet`), the project's notes "Design review", "Design notes", "Bench times" and "Crossings and the loop alone", and the picture of the core (layout.png, made by `make picture`) |
 | signoff/ | the configurations of the whole IP (sasir.toml) and of the drawn core (sasir_core.toml), the copies of their limits, and the list of open items |
