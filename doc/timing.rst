@@ -36,19 +36,28 @@ Whole sign-off
 
 Measured in one ``.ci/run`` on a fresh clone of the repository with an empty
 HOME and a read-only copy of shared/ beside it, on the 8-core machine, at the
-commit "Merge branch 'model'" (the model, the logic's testbench, the flow and
-the datasheet built). The whole ``.ci/run`` took 25 min 24 s of wall time and
-9,428 s of CPU time by /usr/bin/time (user 9,329 s, system 99 s), 2.62 hours.
-``signoff run signoff/sasir.toml`` took 1,429 s of wall time and ``signoff run
-signoff/sasir_core.toml`` 81 s. The run keeps CI's 30-minute aim on 8 cores
-and the 3 hours of CPU that let CI land on a 2-core machine, with 13% to
-spare, but not the 2 hours that the review of the drawn core asks for (W2).
-The CPU time of each bench below is the sum of the ``cpu_s`` figures of its
-runs (the ngspice CPU time where a run's post does not print one), read from
-the run's logs under build/signoff/sasir and build/signoff/sasir_core. They
-add up to 9,344 s.
+commit "Crossings from the extracted core with the 0.1% opening and the
+changed switched capacitor; spread rerun; pending figures of that run" (the
+placed-pole and code-search benches built). The whole ``.ci/run`` took
+39 min 20 s of wall time and 12,877 s of CPU time by /usr/bin/time (user
+12,709 s, system 167 s), 3.58 hours. ``signoff run signoff/sasir.toml`` took
+2,261 s of wall time and ``signoff run signoff/sasir_core.toml`` 87 s. That
+is over the 3 hours that let CI land on a 2-core machine, and over CI's
+30-minute aim on 8 cores. The CPU time of each bench below is the sum of the
+``cpu_s`` figures of its runs (the ngspice CPU time where a run's post does
+not print one), read from the run's logs under build/signoff/sasir and
+build/signoff/sasir_core. They add up to 12,762 s.
 
-The whole-IP benches, the tune bench, the model bench and the core's own
+Every bench ran 25 to 85% dearer than in the run at "Merge branch 'model'"
+below, the small-signal loop bench (no transient) by 22% and the start-up by
+42%, so most of the rise is the machine's, not the circuit's. The tune bench
+at tt_1v20_27 took 102.6 s of CPU run by hand on the same circuit while the
+crossing sweep shared the machine, against 181.5 s in this run. The new
+benches (pole_code3, pole_code1, cycle) add 535 s and the placed pole 30 to
+45 s to each model bench run, and the Q swap's longer settling adds 1 us to
+each irr run.
+
+The whole-IP benches, the tune, model and pole benches and the core's own
 bench simulate the extracted core; the rest of the circuit is schematic. The
 aggressor runs on the shared rails.
 
@@ -61,109 +70,127 @@ aggressor runs on the shared rails.
      - CPU time a run
      - CPU time
    * - irr
-     - 22 us transient at tt and ss (windows open at 12 us), 28 us at ff
+     - 23 us transient at tt and ss (windows open at 11 us), 28 us at ff (16 us)
      - tt_1v20_27, ss_1v08_m40, ff_1v32_125 and ten mismatch samples at
        tt_1v20_27
-     - 203.4 s at tt_1v20_27, 207.8 s at ss_1v08_m40, 262.2 s at
-       ff_1v32_125, 191 to 212 s a sample
-     - 2,695 s
+     - 219.9 s at tt_1v20_27, 215.9 s at ss_1v08_m40, 321.6 s at
+       ff_1v32_125, 216 to 324 s a sample
+     - 3,455 s
    * - startup
      - 60 us transient
      - three corners
-     - 692.2, 696.7 and 719.2 s (tt, ss, ff)
-     - 2,108 s
+     - 936.6, 1,019.2 and 1,046.0 s (tt, ss, ff)
+     - 3,002 s
    * - psrr
-     - 17 us transient (window opens at 12 us)
+     - 16 us transient (window opens at 11 us)
      - ten mismatch samples at tt_1v20_27
-     - 150.4 to 206.3 s
-     - 1,864 s
+     - 221.5 to 266.2 s
+     - 2,420 s
    * - cross_slow, cross_fast (loop alone)
      - 60 us transients at ss, 125 C, wcs, 1.08 V and ff, -40 C, bcs,
        1.32 V
      - one each
-     - 298.2 and 291.5 s
-     - 590 s
-   * - clockstop (loop alone)
-     - 103 us transient, clock stopped from 28 to 48 us
-     - tt_1v20_27
-     - 453.4 s
-     - 453 s
+     - 345.4 and 362.3 s
+     - 708 s
    * - tune
      - two 40 us transients of the loop and the core, no logic
      - three corners
-     - 145.5, 145.7 and 127.1 s
-     - 418 s
+     - 181.5, 193.2 and 170.9 s
+     - 546 s
+   * - clockstop (loop alone)
+     - 103 us transient, clock stopped from 28 to 48 us
+     - tt_1v20_27
+     - 543.7 s
+     - 544 s
    * - model
      - operating-point code search, a 13 us sasir_tune transient, block
        operating points, ac, dc and noise runs, 32 mismatch copies of each
-       block, 16 of the loop, and one ac run of the whole IP
+       block, 16 of the loop, one ac run of the whole IP and the placed
+       pole's two ac runs
      - three corners
-     - 91.6, 99.3 and 80.7 s
-     - 272 s
+     - 134.0, 148.7 and 126.2 s
+     - 409 s
+   * - pole_code3, pole_code1
+     - operating-point code search, a 20 us sasir_tune transient and the
+       placed pole's ac runs at each crossing
+     - ss and ff at 125 C, wcs, 1.08 V, and ff, -40 C, bcs, 1.32 V
+     - 291.0 s (two crossings) and 146.1 s
+     - 437 s
    * - core (signoff/sasir_core.toml)
      - 17 ac sweeps of the extracted core, Magic's netlist as it is
      - three corners
-     - 68.6, 68.3 and 72.8 s
-     - 210 s
+     - 71.0, 75.5 and 80.7 s
+     - 227 s
    * - clockphase
      - sasir_scres with the logic, clk_ref stopped in each of four phases
      - tt_1v20_27
-     - 181.0 s
-     - 181 s
+     - 226.4 s
+     - 226 s
    * - loop
      - operating point and ac runs at every code
      - three corners
-     - 41.6 to 47.4 s
-     - 132 s
+     - 52.3 to 55.1 s
+     - 161 s
    * - planted faults
      - the loop bench on the compensation fault at three corners, the model
        bench on the C_sc fault at tt_1v20_27, the logic bench on the lock
        qualifier fault
      - five runs
-     - 32.8 to 36.0 s (loop), 75.6 s (model), 1.2 s (logic)
-     - 180 s
+     - 45.1 to 52.6 s (loop), 114.6 s (model), 1.1 s (logic)
+     - 260 s
+   * - cycle
+     - dc sweeps of the window (nominal and eight mismatch draws) and of R3
+       at each code, four crossings
+     - once
+     - 97.4 s
+     - 97 s
    * - lock
      - sasir_lock's thresholds from dc sweeps, its response and ripple from
        three short transients
      - three corners and ten samples
-     - 6.6 to 7.7 s
-     - 91 s
+     - 7.0 to 8.4 s
+     - 96 s
    * - flow
      - the stock OpenROAD flow on the logic to the routed and checked block,
        two cores
      - once
-     - 71.3 s
-     - 71 s
+     - 91.9 s
+     - 92 s
    * - noise
      - operating point and noise runs
      - three corners
-     - 13.5 to 26.7 s
-     - 56 s
+     - 17.3 to 19.2 s
+     - 55 s
    * - opamp, window, bias, replica, logic
      - operating points, ac runs, short transients, and the logic's
        testbench and reset test in Icarus
      - 33, 3, 3, 3 and 1 runs
-     - 0.2 to 2.9 s
-     - 24 s
+     - 0.3 to 3.3 s
+     - 27 s
    * - sum of the benches
      -
      -
      -
-     - 9,344 s (2.60 hours)
+     - 12,762 s (3.55 hours)
 
 The layout, the rule script, the extraction, the tests and the layout fault
 of signoff/sasir_core.toml (LVS catches it with no simulation) took under a
 minute.
 
 Against the run at the commit "The core drawn and extracted" (8,754 s for
-the benches), the model bench, the flow and their faults add 420 s, and the
-startup runs took 20% more (692 s at tt against 573 s). The CPU time of a run
+the benches), the run at "Merge branch 'model'" added 420 s for the model
+bench, the flow and their faults, and its startup runs took 20% more (692 s
+at tt against 573 s). The CPU time of a run
 rises with the load of the machine: one irr run at tt_1v20_27 took 171 s
 alone and 203 to 220 s inside the CI runs, and the loop-alone runs differ by
 up to a factor of two between CI runs, so a single CI run's figures are good
 to about 20% for the whole-IP benches.
 
-A second whole ``.ci/run`` on a fresh clone at the commit "Model bench
+The run at the commit "Merge branch 'model'" took 25 min 24 s of wall
+time and 9,428 s of CPU time by /usr/bin/time (2.62 hours); its benches'
+logs added up to 9,344 s (irr 2,695 s, startup 2,108 s, psrr 1,864 s, the
+crossing benches 590 s, clockstop 453 s, tune 418 s, model 272 s). A second
+whole ``.ci/run`` on a fresh clone at the commit "Model bench
 prints its figures and CPU time through the small-signal benches' report"
 (the only code change since, the figures unchanged) was green as well and took
 21 min 07 s of wall time and 8,163 s of CPU time by /usr/bin/time (2.27

@@ -282,6 +282,8 @@ def subcircuits(text):
 
 # Benches whose runs hold no analog cells
 FIXED_VIEWS = {"model": "model", "logic": "RTL", "flow": "routed logic"}
+# The model bench's placed pole is an AC of the whole IP on the extracted core
+TRANSISTOR_FIGURES = ("model.pole_",)
 
 
 def view(cells, core="sasir_ppf"):
@@ -378,7 +380,9 @@ def figures(rows, corners, runs, pending):
             if not here:
                 continue
             cells[corner] = corner_text(row, here)
-            if row.bench in FIXED_VIEWS:
+            if row.figure.startswith(TRANSISTOR_FIGURES):
+                views[corner] = "extracted"
+            elif row.bench in FIXED_VIEWS:
                 views[corner] = FIXED_VIEWS[row.bench]
             else:
                 views[corner] = ", ".join(sorted(set().union(*(run_views(run, row.bench, value) for value in here))))

@@ -73,6 +73,7 @@ def test_figures_of_a_run(tmp_path):
     assert found["input_noise"].views == {"tt_1v20_27": "extracted", "ss_1v08_m40": "schematic"}
     assert found["input_noise"].status == "met"
     assert found["model_agreement"].views == {"tt_1v20_27": "model"}
+    assert found["pole_placement"].views == {"tt_1v20_27": "extracted"}
     assert found["opamp_low_output"].views == {"tt_1v20_27": "schematic", "ss_1v08_m40": "schematic"}
     assert found["loop_amp_offset"].cells == {"tt_1v20_27": "0.0953 mV, sigma of 3 samples"}
 
@@ -142,7 +143,7 @@ def test_worst_refuses_no_figures():
 
 def test_values_known_answer():
     values = datasheet.read_values(CASES / "datasheet_values.csv")
-    assert len(values) == 13
+    assert len(values) == 14
     assert (values[3].row, values[3].corner, values[3].sample, values[3].value) == (
         "image_rejection_mismatch", "tt_1v20_27", 2, 48.06)
     assert values[3].folder == "tt_1v20_27_sample_2"

@@ -17,3 +17,11 @@ samples = 3
 statistic = "sigma"
 corners = ["tt_1v20_27"]
 reason = "mismatch at typical"
+
+[[spec]]
+name = "pole_placement"
+figure = "model.pole_error_pct"
+min = -1
+max = 1
+unit = "%"
+about = "placed last pole from 2.77 MHz"

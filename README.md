@@ -17,37 +17,40 @@ SASIR is a 2 MHz low-IF image-reject polyphase filter for the 433 MHz receiver o
 
 ## Results
 
-The core (sasir_ppf) is drawn and extracted; every other block is a schematic. Every figure below was printed by one `.ci/run` on a fresh clone at the commit "Merge branch 'model'", which ran `signoff run signoff/sasir.toml` and `signoff run signoff/sasir_core.toml`, and the model's distributions by `make model` on the spread files of that run. The datasheet, doc/datasheet.md (`make datasheet`), holds every figure of that run with its limit, corner, view and status, and the plots; this table is its summary. The column "view" says what was simulated: "extracted core" means the whole IP with the core's extracted netlist (`make extracted`, see Layout) and every other block as a schematic; "core alone" means the extracted core by itself (Magic's netlist as it is); "schematic" means a block bench that does not contain the core; "loop alone" means sasir_tune, sasir_scres, the window, the lock pair, the bias and the logic with the core's gate load (bench/fixture/loop_alone.spice, schematic); "model" means the Python model on the spread file of its bench's block simulations; "RTL" and "routed logic" mean the logic in Icarus and after the OpenROAD flow. All ngspice runs use the kit's models, the real switched capacitor, the logic in d_cosim, the aggressor and the bond wires, except that small-signal figures (loop, noise, and the model bench's transistor ac) use the averaged switched capacitor at the operating point that a start-up transient reaches, so they are estimates. signoff prints "schematic" beside every figure of a models configuration, the whole-IP figures too; the view column and the datasheet say what each run simulated.
+The core (sasir_ppf) is drawn and extracted; every other block is a schematic. Every figure below was printed by one `.ci/run` on a fresh clone at the commit "Crossings from the extracted core with the 0.1% opening and the changed switched capacitor; spread rerun; pending figures of that run", which ran `signoff run signoff/sasir.toml` and `signoff run signoff/sasir_core.toml`, and the model's distributions by `make model` on the spread files of that run. The datasheet, doc/datasheet.md (`make datasheet`), holds every figure of that run with its limit, corner, view and status, and the plots; this table is its summary. The column "view" says what was simulated: "extracted core" means the whole IP with the core's extracted netlist (`make extracted`, see Layout) and every other block as a schematic; "core alone" means the extracted core by itself (Magic's netlist as it is); "schematic" means a block bench that does not contain the core; "loop alone" means sasir_tune, sasir_scres, the window, the lock pair, the bias and the logic with the core's gate load (bench/fixture/loop_alone.spice, schematic); "model" means the Python model on the spread file of its bench's block simulations; "RTL" and "routed logic" mean the logic in Icarus and after the OpenROAD flow. All ngspice runs use the kit's models, the real switched capacitor, the logic in d_cosim, the aggressor and the bond wires, except that small-signal figures (loop, noise, and the model bench's transistor ac) use the averaged switched capacitor at the operating point that a start-up transient reaches, so they are estimates. signoff prints "schematic" beside every figure of a models configuration, the whole-IP figures too; the view column and the datasheet say what each run simulated.
 
 | figure | limit | tt_1v20_27 | ss_1v08_m40 | ff_1v32_125 | view | bench |
 |---|---|---|---|---|---|---|
-| image rejection, lowest 1 to 3 MHz | 40 dB min | 45.93 dB | 45.05 dB | 45.68 dB | extracted core | irr |
-| image rejection at 2 MHz | 47 dB (stretch) | 49.36 dB | 48.91 dB | 48.95 dB | extracted core | irr |
-| image rejection at 2 MHz, worst of 10 mismatch samples | 34 dB min | 48.06 dB | | | extracted core | irr |
+| image rejection, lowest 1 to 3 MHz | 40 dB min | 45.63 dB | 45.52 dB | 45.65 dB | extracted core | irr |
+| image rejection at 2 MHz | 47 dB (stretch) | 48.90 dB | 48.77 dB | 48.95 dB | extracted core | irr |
+| image rejection at 2 MHz, worst of 10 mismatch samples | 34 dB min | 47.67 dB | | | extracted core | irr |
 | image rejection, lowest 1 to 3 MHz, worst of 10 samples | | 45.30 dB | | | extracted core | irr |
 | image rejection of the core alone, lowest 1 to 3 MHz, last notch trimmed to 2.77 MHz | 40 dB min | 45.45 dB | 45.49 dB | 45.42 dB | core alone | core |
 | passband gain, lowest and highest | -6 to 0 dB | -2.46, -1.55 dB | -1.81, -0.98 dB | -3.32, -2.29 dB | extracted core | irr |
-| passband ripple | 1.5 dB max | 0.91 dB | 0.84 dB | 1.03 dB | extracted core | irr |
+| passband ripple | 1.5 dB max | 0.91 dB | 0.84 dB | 1.02 dB | extracted core | irr |
 | supply rejection at 2.2 MHz, worst of 10 samples | 40 dB min | 65.2 dB | | | extracted core | psrr |
 | input-referred noise, 1 to 3 MHz | 150 uVrms max | 63.4 uVrms | 56.2 uVrms | 73.5 uVrms | extracted core | noise |
-| loop phase margin, lowest over the codes at which it regulates | 55 deg min | 67.1 deg | 70.4 deg | 67.1 deg | extracted core | loop |
-| loop crossover, lowest and highest over those codes | 120 to 240 kHz | 179, 207 kHz | 189, 196 kHz | 158, 174 kHz | extracted core | loop |
-| pole frequency within 1% of final after power-up | 50 us max | 6.60 us | 6.85 us | 6.86 us | extracted core | startup |
+| loop phase margin, lowest over the codes at which it regulates | 55 deg min | 67.3 deg | 70.5 deg | 67.3 deg | extracted core | loop |
+| loop crossover, lowest and highest over those codes | 120 to 240 kHz | 191, 208 kHz | 192, 197 kHz | 158, 177 kHz | extracted core | loop |
+| pole frequency within 1% of final after power-up | 50 us max | 6.77 us | 7.06 us | 7.01 us | extracted core | startup |
 | bias start-up, within 5% | 10 us max | 1.42 us | 1.86 us | 1.21 us | extracted core | startup |
 | bias loop phase margin | 55 deg min | 79.3 deg | 79.5 deg | 81.4 deg | schematic | bias |
-| supply current | 1.4 mA max | 0.792 mA | | | extracted core | startup |
+| supply current | 1.4 mA max | 0.793 mA | | | extracted core | startup |
 | coarse code, ready time | | 2, 24.4 us | 2, 24.5 us | 2, 24.5 us | extracted core | startup |
 | coarse-code steps away from the final code | 0 | 0 | 0 | 0 | extracted core | startup |
-| replica centre (A + M)/2 - S | 1 mV max | 0.13 mV | 0.09 mV | 0.95 mV | extracted core | startup |
-| f C_sc R_rep of the loop, clocked, core as its load | 0.989 to 1.011 | 0.9979 | 1.0082 | 0.9957 | extracted core | tune |
+| replica centre (A + M)/2 - S | 1 mV max | 0.15 mV | 0.08 mV | 0.94 mV | extracted core | startup |
+| f C_sc R_rep of the loop, clocked, core as its load | 0.989 to 1.011 | 0.9912 | 0.9941 | 0.9906 | extracted core | tune |
+| last pole placed by the loop, from 2.77 MHz | 1% max (0.5% goal) | +0.17% | +0.01% | +0.20% | extracted core | model |
+| last pole placed by the loop at code 3 (ss and ff, 125 C, wcs, 1.08 V) and code 1 (ff, -40 C, bcs, 1.32 V) | 1% max | -0.43%, +0.48% | | | extracted core | pole_code3, pole_code1 |
+| code search's margin against cycling, four 1.08 V crossings, less 3 sigma of the window | 0 mV min | 38.4 mV | | | schematic | cycle |
 | op-amp output NMOS margin at 0.12 V out | 0 mV min | -10.9 mV (missed) | +16.4 mV | -54.4 mV (missed) | schematic | opamp |
-| retune after a 20 us clock stop | 50 us max | 10.11 us | | | loop alone | clockstop |
+| retune after a 20 us clock stop | 50 us max | 9.83 us | | | loop alone | clockstop |
 | ready low after clk_ref stops, worst of four phases | 1.5 us max | 0.72 us | | | schematic | clockphase |
-| ss, 125 C, wcs, 1.08 V: code, settling | code 3, 50 us | 3, 17.0 us | | | loop alone | cross_slow |
-| ff, -40 C, bcs, 1.32 V: code, settling | code 1, 50 us | 1, 10.05 us | | | loop alone | cross_fast |
-| model against transistors, lowest rejection 1 to 3 MHz | 3 dB max | 0.09 dB | 0.12 dB | 0.02 dB | model, extracted core | model |
-| model, lowest rejection 1 to 3 MHz: nominal, worst of 2000 draws | 40 dB min | 46.05, 44.40 dB | 45.06, 42.96 dB | 45.74, 44.88 dB | model | model |
-| model, rejection at 2 MHz: mean, worst of 2000 draws | 34 dB min | 48.92, 47.99 dB | 48.43, 47.17 dB | 49.14, 48.55 dB | model | model |
+| ss, 125 C, wcs, 1.08 V: code, settling | code 3, 50 us | 3, 17.8 us | | | loop alone | cross_slow |
+| ff, -40 C, bcs, 1.32 V: code, settling | code 1, 50 us | 1, 10.11 us | | | loop alone | cross_fast |
+| model against transistors, lowest rejection 1 to 3 MHz | 3 dB max | 0.17 dB | 0.13 dB | 0.24 dB | model, extracted core | model |
+| model, lowest rejection 1 to 3 MHz: nominal, worst of 2000 draws | 40 dB min | 45.83, 44.16 dB | 45.64, 43.46 dB | 45.89, 44.68 dB | model | model |
+| model, rejection at 2 MHz: mean, worst of 2000 draws | 34 dB min | 48.81, 47.89 dB | 48.64, 47.35 dB | 48.94, 48.37 dB | model | model |
 | model, IM3 of two 100 mV tones | -50 dBc (stretch) | -35.4 dBc (missed) | -35.7 dBc (missed) | -38.7 dBc (missed) | model | model |
 | model, input-referred noise, 1 to 3 MHz | | 63.0 uVrms | 56.0 uVrms | 72.6 uVrms | model | model |
 | logic testbench failures, unknown outputs after reset | 0, 0 | 0, 0 | | | RTL | logic |
@@ -55,11 +58,11 @@ The core (sasir_ppf) is drawn and extracted; every other block is a schematic. E
 
 On the schematic core (the same benches at the commit "Every bench that sign-off runs logs its ngspice CPU time") the lowest rejection was 45.95, 45.70 and 45.44 dB and the worst 2 MHz sample 48.35 dB. With the extracted core the lowest tone at ss_1v08_m40 is 3 MHz, 0.65 dB lower; the other figures moved by 0.3 dB or less. The tune bench (the loop clocked, with the core as its load and no logic) simulates the extracted core too, and the replica bench (one sasir_rtune3 alone) its schematic.
 
-The model bench (sasir/modelbench.py) simulates the blocks at each corner through the sign-off's header and netlist: the tunable resistors, capacitors and wiring of the extracted core, the followers and summing pairs (operating points, ac, dc sweeps and .noise), 32 mismatch copies of each block, and a 13 us transient of the clocked loop for its RC error, 16 mismatch copies of the loop for its spread. It writes the spread file, runs the model (sasir/model.py, a four-phase nodal analysis of the three stages with each element's own spread, the loop's error common to every pole, the followers' and summing pairs' gain, phase and noise, and their nonlinearity) and compares its band minimum with an ac of the whole IP at the code and gate voltage that the transient settled to. That ac lies within 0.11 dB of the irr transient's band minimum and within 0.40 dB of its 2 MHz figure at each corner. The model misses the stretch IM3 row by 15 dB, because the summing pairs' inputs swing 0.35 V peak for two 100 mV tones (design note "Intermodulation of the summing pairs").
+The model bench (sasir/modelbench.py) simulates the blocks at each corner through the sign-off's header and netlist: the tunable resistors, capacitors and wiring of the extracted core, the followers and summing pairs (operating points, ac, dc sweeps and .noise), 32 mismatch copies of each block, and a 13 us transient of the clocked loop for its RC error, 16 mismatch copies of the loop for its spread. It writes the spread file, runs the model (sasir/model.py, a four-phase nodal analysis of the three stages with each element's own spread, the loop's error common to every pole, the followers' and summing pairs' gain, phase and noise, and their nonlinearity) and compares its band minimum with an ac of the whole IP at the code and gate voltage that the transient settled to. From the same transient it also gives the last pole that the loop places: the extracted core's last image notch at that code, gate voltage and S, against 2.77 MHz (sasir/pole.py, design note "Where the loop puts the last pole"); the benches pole_code3 and pole_code1 do the same at the crossings that end at codes 3 and 1. The model misses the stretch IM3 row by 15 dB, because the summing pairs' inputs swing 0.35 V peak for two 100 mV tones (design note "Intermodulation of the summing pairs").
 
 The logic's testbench (tb/sasir_ctrl_tb.sv) drives rtl/sasir_ctrl.sv with a behavioural model of the analog side: vtune slewing and settling against the code, the window with its thresholds and hysteresis, the lock pair and the clock-presence flag. It checks the two phases, the search up and down from code 2 and pinned at 0 and 3, that no step is taken while the lock pair disagrees with the window, the decision timing, ready after the hold and only in lock, clock loss in each of the four phases, en low and the recovery from each. At an operating point that cycles between two codes the search steps at every decision and ready never rises; that is printed as the figure cycle_steps (11 steps in 100 us), not counted as a failure. The flow (flow/run.sh) runs the kit's stock OpenROAD-flow-scripts on the logic in a 150 um square die; its KLayout check reports only the whole-chip density rules, which a block without fill cannot meet and which the flow's report reader names and leaves to the chip (design note "Global density rules on the logic block").
 
-Ten seeds of the loop alone at tt_1v20_27 (`make spread`, schematic core load) give f C_sc R_rep with mean 0.9982, sigma 0.22% and range 0.9946 to 1.0019. `make crossings` runs every crossing of the specification's ranges; its results, failures too, were taken with the schematic core and are in the project's note "Crossings and the loop alone". The rows still missed (the op-amp's output at 0.12 V, and at the crossings the summing pairs' tail, the replica's centring and the op-amp's output) are listed in signoff/pending.
+The switched capacitor's switches are sized to settle at the slow hot corner, and C_sc is trimmed by 0.9% for the charge that the switches and the hold add, so f C_sc R_rep sits near 0.99 by design and the placed pole within 0.5% of 2.77 MHz. Ten seeds of the loop alone at tt_1v20_27 (`make spread`, extracted core load) give f C_sc R_rep with mean 0.9921, sigma 0.22% and range 0.9872 to 0.9949. `make crossings` runs every crossing of the specification's ranges; its results, failures too, were taken with the extracted core and are in the project's note "Crossings and the loop alone". Where the search ends at code 3, the whole IP rejects the image by 44.62 to 45.13 dB. The rows still missed (the op-amp's output at 0.12 V, and at the crossings the summing pairs' tail, the replica's centring and the op-amp's output) are listed in signoff/pending.
 
 ## Layout
 
@@ -127,8 +130,8 @@ CI runs `.ci/run`, which checks the tools, runs `make test`, builds the layout a
 | doc/ | the datasheet (datasheet.md and its plots, made by `make datasheet`), the project's notes "Design review", "Design notes", "Bench times" and "Crossings and the loop alone", and the picture of the core (layout.png, made by `make picture`) |
 | signoff/ | the configurations of the whole IP (sasir.toml) and of the drawn core (sasir_core.toml), the copies of their limits, and the list of open items |
 
-The whole `.ci/run` at the commit "Merge branch 'model'" took 25 min 24 s of wall time on 8 cores and 9,428 s (2.62 hours) of CPU time by /usr/bin/time; its benches' own logs add up to 9,344 s. A second run at the last code change ("Model bench prints its figures and CPU time through the small-signal benches' report") printed the same figures in 21 min 07 s and 8,163 s (2.27 hours). Both are under the 3 hours that let CI land on a 2-core machine, but over the 2 hours that the review of the drawn core asks for. The time of each bench is in "Bench times".
+The whole `.ci/run` at the commit named above took 39 min 20 s of wall time on 8 cores and 12,877 s (3.58 hours) of CPU time by /usr/bin/time; its benches' own logs add up to 12,762 s. Earlier runs of nearly the same benches took 8,163 to 9,428 s, and this run found every bench 25 to 85% dearer, the small-signal benches too, so most of the rise is the machine's. It is over the 3 hours that let CI land on a 2-core machine and over the 2 hours that the review of the drawn core asks for. The time of each bench is in "Bench times".
 
 ## Status
 
-The core is drawn, passes the kit's DRC and LVS, and every whole-IP bench simulates its extracted netlist; the other blocks are schematics. Every row of the specification is built and runs in CI: the transistor rows, the model's agreement with the transistors, the logic's testbench and reset test, and the flow's violations and slack. Every locked row is met at the three sign-off corners; the stretch row on the model's IM3 is missed (-35.4 dBc against -50 dBc). Of the project's own rows only the op-amp's output margin at 0.12 V is missed. The four planted faults (the op-amp's compensation and the switched capacitor's size in circuits, a short resistor string in the layout, the lock qualifiers exchanged in the logic) are each caught. `signoff run signoff/sasir_core.toml` ends SIGNOFF PASS, and `signoff run signoff/sasir.toml` SIGNOFF OPEN, with the rows still missed listed with their best figures in signoff/pending. The "Design review" note keeps the review of the plan with the run that covers each finding, and "Design notes" the design failures met so far.
+The core is drawn, passes the kit's DRC and LVS, and every whole-IP bench simulates its extracted netlist; the other blocks are schematics. Every row of the specification is built and runs in CI: the transistor rows, the model's agreement with the transistors, the logic's testbench and reset test, and the flow's violations and slack. Every locked row is met at the three sign-off corners; the stretch row on the model's IM3 is missed (-35.4 dBc against -50 dBc). Of the project's own rows only the op-amp's output margin at 0.12 V is missed. The loop's placed pole lies within 0.5% of 2.77 MHz at the sign-off corners and at the code-3 and code-1 crossings, and the code search keeps 38.4 mV of margin against cycling. The four planted faults (the op-amp's compensation and the switched capacitor's size in circuits, a short resistor string in the layout, the lock qualifiers exchanged in the logic) are each caught. `signoff run signoff/sasir_core.toml` ends SIGNOFF PASS, and `signoff run signoff/sasir.toml` SIGNOFF OPEN, with the rows still missed listed with their best figures in signoff/pending. The "Design review" note keeps the review of the plan with the run that covers each finding, and "Design notes" the design failures met so far.

@@ -26,21 +26,21 @@ Every figure was printed by one of the runs listed under Runs. The view says wha
 
 | row | figure | limit | tt_1v20_27 | ss_1v08_m40 | ff_1v32_125 | view | status | run |
 |---|---|---|---|---|---|---|---|---|
-| `image_rejection` | lowest image rejection from 1.0 to 3.0 MHz, loop running, extracted core | 40 dB min | 45.93 dB | 45.05 dB | 45.68 dB | extracted | met | sasir |
-| `image_rejection_typical` | the whole circuit rejects the image across 1.0 to 3.0 MHz at typical | 40 dB min | 45.93 dB |  |  | extracted | met | sasir |
-| `image_rejection_mismatch` | image rejection at 2 MHz, worst member of the fixed-seed mismatch run, extracted core | 34 dB min | 48.06 dB, worst of 10 samples |  |  | extracted | met | sasir |
-| `image_rejection_2m_stretch` | image rejection at 2 MHz, typical, extracted core | 47 dB min (stretch) | 49.36 dB |  |  | extracted | met (stretch) | sasir |
-| `passband_gain_low` | lowest wanted-sideband gain from 1.0 to 3.0 MHz, input pins to differential output | -6 to 0 dB | -2.457 dB | -1.814 dB | -3.318 dB | extracted | met | sasir |
-| `passband_gain_high` | highest wanted-sideband gain from 1.0 to 3.0 MHz, input pins to differential output | -6 to 0 dB | -1.547 dB | -0.979 dB | -2.293 dB | extracted | met | sasir |
-| `passband_ripple` | gain ripple from 1.0 to 3.0 MHz | 1.5 dB max | 0.9099 dB | 0.8352 dB | 1.025 dB | extracted | met | sasir |
-| `supply_rejection` | 20 mV of supply ripple at 2.2 MHz against the differential output, aggressor running, worst mismatch member | 40 dB min | 65.17 dB, worst of 10 samples |  |  | extracted | met | sasir |
-| `input_noise` | input-referred noise from 1.0 to 3.0 MHz, from .noise | 150 uVrms max | 63.35 uVrms | 56.16 uVrms | 73.47 uVrms | extracted | met | sasir |
-| `supply_current` | idle supply current with the loop running, from a transient | 1.4 mA max | 0.7922 mA |  |  | extracted | met | sasir |
-| `loop_phase_margin` | phase margin of the tuning loop | 55 deg min | 67.1 deg | 70.41 deg | 67.09 deg | extracted | met | sasir |
-| `loop_settling` | time from power-up until the pole frequency stays within 1% of its final value | 50 us max | 6.601 us | 6.845 us | 6.857 us | extracted | met | sasir |
+| `image_rejection` | lowest image rejection from 1.0 to 3.0 MHz, loop running, extracted core | 40 dB min | 45.63 dB | 45.52 dB | 45.65 dB | extracted | met | sasir |
+| `image_rejection_typical` | the whole circuit rejects the image across 1.0 to 3.0 MHz at typical | 40 dB min | 45.63 dB |  |  | extracted | met | sasir |
+| `image_rejection_mismatch` | image rejection at 2 MHz, worst member of the fixed-seed mismatch run, extracted core | 34 dB min | 47.67 dB, worst of 10 samples |  |  | extracted | met | sasir |
+| `image_rejection_2m_stretch` | image rejection at 2 MHz, typical, extracted core | 47 dB min (stretch) | 48.9 dB |  |  | extracted | met (stretch) | sasir |
+| `passband_gain_low` | lowest wanted-sideband gain from 1.0 to 3.0 MHz, input pins to differential output | -6 to 0 dB | -2.457 dB | -1.814 dB | -3.317 dB | extracted | met | sasir |
+| `passband_gain_high` | highest wanted-sideband gain from 1.0 to 3.0 MHz, input pins to differential output | -6 to 0 dB | -1.549 dB | -0.9769 dB | -2.294 dB | extracted | met | sasir |
+| `passband_ripple` | gain ripple from 1.0 to 3.0 MHz | 1.5 dB max | 0.9085 dB | 0.8376 dB | 1.022 dB | extracted | met | sasir |
+| `supply_rejection` | 20 mV of supply ripple at 2.2 MHz against the differential output, aggressor running, worst mismatch member | 40 dB min | 65.16 dB, worst of 10 samples |  |  | extracted | met | sasir |
+| `input_noise` | input-referred noise from 1.0 to 3.0 MHz, from .noise | 150 uVrms max | 63.4 uVrms | 56.2 uVrms | 73.53 uVrms | extracted | met | sasir |
+| `supply_current` | idle supply current with the loop running, from a transient | 1.4 mA max | 0.7926 mA |  |  | extracted | met | sasir |
+| `loop_phase_margin` | phase margin of the tuning loop | 55 deg min | 67.27 deg | 70.54 deg | 67.3 deg | extracted | met | sasir |
+| `loop_settling` | time from power-up until the pole frequency stays within 1% of its final value | 50 us max | 6.774 us | 7.057 us | 7.011 us | extracted | met | sasir |
 | `bias_startup` | time from power-up until the self-biased reference current stays within 5% of its final value | 10 us max | 1.418 us | 1.856 us | 1.207 us | extracted | met | sasir |
-| `model_agreement` | model against transistors, lowest image rejection from 1.0 to 3.0 MHz | 3 dB max | 0.09151 dB | 0.1198 dB | 0.0166 dB | model | met | sasir |
-| `model_im3_stretch` | third-order intermodulation with two 100 mV tones, on the model | -50 dBc max (stretch) | -35.38 dBc | -35.72 dBc | -38.68 dBc | model | missed (stretch) | sasir |
+| `model_agreement` | model against transistors, lowest image rejection from 1.0 to 3.0 MHz | 3 dB max | 0.1676 dB | 0.1282 dB | 0.2397 dB | model | met | sasir |
+| `model_im3_stretch` | third-order intermodulation with two 100 mV tones, on the model | -50 dBc max (stretch) | -35.38 dBc | -35.72 dBc | -38.67 dBc | model | missed (stretch) | sasir |
 | `logic_bench` | self-checking failures of the control logic against its model | 0 max | 0 |  |  | RTL | met | sasir |
 | `logic_reset` | output bits still unknown after reset in Icarus | 0 max | 0 |  |  | RTL | met | sasir |
 | `flow_violations` | routing and DRC violations of the control logic after the stock OpenROAD flow | 0 max | 0 |  |  | routed logic | met | sasir |
@@ -52,26 +52,30 @@ Every figure was printed by one of the runs listed under Runs. The view says wha
 | row | figure | limit | tt_1v20_27 | ss_1v08_m40 | ff_1v32_125 | view | status | run |
 |---|---|---|---|---|---|---|---|---|
 | `clock_stop_clears_ready` | ready falls while clk_ref is stopped for 20 us | 1 min | 1 |  |  | schematic | met | sasir |
-| `clock_stop_retune` | pole frequency back within 1% of final after clk_ref returns | 50 us max | 10.11 us |  |  | schematic | met | sasir |
-| `irr_window_after_settling` | the wanted window of the irr run opens after the run's own pole frequency is within 1% of final | 0 us min | 4.397 us | 4.119 us | 9.143 us | extracted | met | sasir |
-| `irr_window_after_settling_mismatch` | the same for every member of the mismatch run | 0 us min | 4.261 us, worst of 10 samples |  |  | extracted | met | sasir |
-| `psrr_window_after_settling` | the psrr DFT window opens after the run's own pole frequency is within 1% of final | 0 us min | 4.047 us, worst of 10 samples |  |  | extracted | met | sasir |
+| `clock_stop_retune` | pole frequency back within 1% of final after clk_ref returns | 50 us max | 9.834 us |  |  | schematic | met | sasir |
+| `irr_window_after_settling` | the wanted window of the irr run opens after the run's own pole frequency is within 1% of final | 0 us min | 4.225 us | 3.942 us | 8.984 us | extracted | met | sasir |
+| `irr_window_after_settling_mismatch` | the same for every member of the mismatch run | 0 us min | 4.084 us, worst of 10 samples |  |  | extracted | met | sasir |
+| `psrr_window_after_settling` | the psrr DFT window opens after the run's own pole frequency is within 1% of final | 0 us min | 3.869 us, worst of 10 samples |  |  | extracted | met | sasir |
+| `irr_window_after_drift` | the wanted window of the irr run opens after the run's own pole frequency stays within 0.1% of its value at the end of the run | 0 us min | 2.761 us | 1.211 us | 7.92 us | extracted | met | sasir |
+| `irr_window_after_drift_mismatch` | the same for every member of the mismatch run | 0 us min | 2.521 us, worst of 10 samples |  |  | extracted | met | sasir |
+| `psrr_window_after_drift` | the psrr DFT window opens after the run's own pole frequency stays within 0.1% of its value at the end of the window | 0 us min | 2.312 us, worst of 10 samples |  |  | extracted | met | sasir |
 | `code_search_direction` | coarse-code steps that move the code away from its final value during start-up | 0 max | 0 | 0 | 0 | extracted | met | sasir |
 | `bias_loop_margin` | phase margin of the self-biased reference loop, broken at the gate of its follower | 55 deg min | 79.34 deg | 79.47 deg | 81.43 deg | schematic | met | sasir |
-| `replica_centring` | centre of the replica, (A + M)/2, against the filter common mode S | -1 to 1 mV | 0.1321 mV | 0.09296 mV | 0.9502 mV | extracted | met | sasir |
+| `replica_centring` | centre of the replica, (A + M)/2, against the filter common mode S | -1 to 1 mV | 0.1527 mV | 0.07549 mV | 0.9395 mV | extracted | met | sasir |
 | `coarse_code_slow_hot` | final coarse code at ss, 125 C, wcs, 1.08 V, where the loop needs 8 width units | 3 | 3 |  |  | schematic | met | sasir |
 | `coarse_code_fast_cold` | final coarse code at ff, -40 C, bcs, 1.32 V, a step down from code 2, where the operating points give code 1 with 171 mV of triode overdrive | 1 | 1 |  |  | schematic | met | sasir |
-| `crossing_settling_slow_hot` | pole frequency within 1% of final at ss, 125 C, wcs, 1.08 V, after two code decisions | 50 us max | 17 us |  |  | schematic | met | sasir |
-| `crossing_settling_fast_cold` | pole frequency within 1% of final at ff, -40 C, bcs, 1.32 V, after two code decisions | 50 us max | 10.05 us |  |  | schematic | met | sasir |
-| `tune_rc_product` | f C_sc R_rep of the tuning loop alone, clocked, against the 1.1% systematic budget | 0.989 to 1.011 | 0.9979 | 1.008 | 0.9957 | extracted | met | sasir |
-| `tune_a2_current` | change of f C_sc R_rep when A2's output current is moved by 30% | -0.3 to 0.3 % | 0.0111 % | 0.005066 % | 0.01107 % | extracted | met | sasir |
-| `replica_curvature` | replica conductance at its 80 mV drop against a zero-bias copy of R3 at the same gate voltage | -0.3 to 0.3 % | -0.007671 % | 0.001218 % | -0.1752 % | schematic | met | sasir |
+| `crossing_settling_slow_hot` | pole frequency within 1% of final at ss, 125 C, wcs, 1.08 V, after two code decisions | 50 us max | 17.83 us |  |  | schematic | met | sasir |
+| `crossing_settling_fast_cold` | pole frequency within 1% of final at ff, -40 C, bcs, 1.32 V, after two code decisions | 50 us max | 10.11 us |  |  | schematic | met | sasir |
+| `search_cycle_margin` | least vtune margin of a code step against a step back, nominal less 3 sigma of the window's mismatch, over both directions, three steps and the four 1.08 V crossings | 0 mV min | 38.44 mV |  |  | schematic | met | sasir |
+| `tune_rc_product` | f C_sc R_rep of the tuning loop alone, clocked, against the 1.1% systematic budget | 0.989 to 1.011 | 0.9912 | 0.9941 | 0.9906 | extracted | met | sasir |
+| `tune_a2_current` | change of f C_sc R_rep when A2's output current is moved by 30% | -0.3 to 0.3 % | 0.01354 % | 0.01314 % | 0.01211 % | extracted | met | sasir |
+| `replica_curvature` | replica conductance at its 80 mV drop against a zero-bias copy of R3 at the same gate voltage | -0.3 to 0.3 % | -0.004073 % | 0.004186 % | -0.1693 % | schematic | met | sasir |
 | `opamp_low_output` | output NMOS V_DS - V_DSsat of the op-amp at 0.12 V out, sinking 4.4 uA | 0 mV min | -10.87 mV | 16.41 mV | -54.37 mV | schematic | pending | sasir |
-| `loop_crossover_low` | lowest crossover of the tuning loop over the codes at which it regulates | 120 kHz min | 179.2 kHz | 189.1 kHz | 158 kHz | extracted | met | sasir |
-| `loop_crossover_high` | highest crossover of the tuning loop over the codes at which it regulates, a factor of two above the lowest | 240 kHz max | 206.7 kHz | 196.4 kHz | 173.6 kHz | extracted | met | sasir |
-| `gate_filter_pole` | pole of the RC gate filter over the highest crossover of the tuning loop | 3 min | 6.339 | 5.675 | 9.089 | extracted | met | sasir |
+| `loop_crossover_low` | lowest crossover of the tuning loop over the codes at which it regulates | 120 kHz min | 190.8 kHz | 192.1 kHz | 157.9 kHz | extracted | met | sasir |
+| `loop_crossover_high` | highest crossover of the tuning loop over the codes at which it regulates, a factor of two above the lowest | 240 kHz max | 207.6 kHz | 197.3 kHz | 177.2 kHz | extracted | met | sasir |
+| `gate_filter_pole` | pole of the RC gate filter over the highest crossover of the tuning loop | 3 min | 6.317 | 5.649 | 8.915 | extracted | met | sasir |
 | `tune_step_settling` | pole frequency within 1% of final after a coarse-code step, within one decision period | 8 us max | 2.125 us | 2.375 us | 2.875 us | extracted | met | sasir |
-| `gate_ripple` | clock ripple on the gate buses, peak to peak | 0.5 mV max | 0.0313 mV | 0.0238 mV | 0.0405 mV | extracted | met | sasir |
+| `gate_ripple` | clock ripple on the gate buses, peak to peak | 0.5 mV max | 0.059 mV | 0.0499 mV | 0.0685 mV | extracted | met | sasir |
 | `loop_amp_offset` | input offset sigma of the loop amplifier A1 at its loop operating point | 0.15 mV max | 0.1187 mV, sigma of 30 samples |  |  | schematic | met | sasir |
 | `lock_band_low` | nearest lock-pair threshold to A = H, either side, A and H from 0.3 to 0.5 V: clear of A1's offset and the clock ripple | 3 mV min | 5.151 mV, worst of 10 samples |  |  | schematic | met | sasir |
 | `lock_band_high` | farthest lock-pair threshold from A = H, either side, A and H from 0.3 to 0.5 V: small against the 60 to 100 mV replica drop | 10 mV max | 6.791 mV, worst of 10 samples |  |  | schematic | met | sasir |
@@ -87,15 +91,19 @@ Every figure was printed by one of the runs listed under Runs. The view says wha
 | `clock_stop_ready_before` | stops that find ready still low, so that its fall would prove nothing | 0 max | 0 |  |  | schematic | met | sasir |
 | `clock_stop_clkok_falls` | clkok low after the clock stops, worst of the four stops, within the 2 us stop | 1.5 us max | 0.7134 us |  |  | schematic | met | sasir |
 | `clock_stop_ready_falls` | ready low after the clock stops, worst of the four stops | 1.5 us max | 0.7157 us |  |  | schematic | met | sasir |
-| `clock_return_clkok` | clkok high again after the clock returns, worst of the four stops | 0.5 us max | 0.07883 us |  |  | schematic | met | sasir |
+| `clock_return_clkok` | clkok high again after the clock returns, worst of the four stops | 0.5 us max | 0.07865 us |  |  | schematic | met | sasir |
 | `clock_return_phases` | fourth pulse of each phase after the clock returns, worst of the four stops | 625 ns max | 481.3 ns |  |  | schematic | met | sasir |
 | `clock_return_ready_early` | ready high again no sooner than its 768-cycle hold after the clock returns | 24 us min | 24.11 us |  |  | schematic | met | sasir |
 | `clock_return_ready_late` | ready high again within its hold and lock filter after the clock returns, worst of the four stops | 24.4 us max | 24.14 us |  |  | schematic | met | sasir |
 | `clock_running_clkok` | clkok dips while the clock runs, from power-up and after every return | 0 max | 0 |  |  | schematic | met | sasir |
 | `clock_return_code` | coarse-code bits other than code 2 after each return, with vtune inside the window | 0 max | 0 |  |  | schematic | met | sasir |
 | `clock_detector_current` | mean charging current of both detector ramps while the clock runs | 3 uA max | 1.645 uA |  |  | schematic | met | sasir |
-| `model_irr_2m_worst` | image rejection at 2 MHz of the model's worst of 2000 mismatch draws, against the specification's mismatch limit | 34 dB min | 47.99 dB |  |  | model | met | sasir |
-| `model_irr_min_worst` | lowest image rejection from 1.0 to 3.0 MHz of the model's worst of 2000 mismatch draws, against the specification's 40 dB | 40 dB min | 44.4 dB |  |  | model | met | sasir |
+| `model_irr_2m_worst` | image rejection at 2 MHz of the model's worst of 2000 mismatch draws, against the specification's mismatch limit | 34 dB min | 47.89 dB |  |  | model | met | sasir |
+| `model_irr_min_worst` | lowest image rejection from 1.0 to 3.0 MHz of the model's worst of 2000 mismatch draws, against the specification's 40 dB | 40 dB min | 44.16 dB |  |  | model | met | sasir |
+| `pole_placement` | last image notch of the extracted core, at the code, gate voltage and S that the clocked loop settles to, from 2.77 MHz | -1 to 1 % | 0.1721 % | 0.01159 % | 0.1976 % | extracted | met | sasir |
+| `pole_placement_goal` | the same within the 0.5% goal | -0.5 to 0.5 % (stretch) | 0.1721 % | 0.01159 % | 0.1976 % | extracted | met (stretch) | sasir |
+| `pole_placement_code3` | the placed last pole at code 3, worse of ss and ff at 125 C, wcs, 1.08 V | -1 to 1 % | -0.4261 % |  |  | extracted | met | sasir |
+| `pole_placement_code1` | the placed last pole at code 1, ff, -40 C, bcs, 1.32 V | -1 to 1 % | 0.4804 % |  |  | extracted | met | sasir |
 
 ### Core alone, rows of the specification
 
@@ -109,68 +117,68 @@ These figures come from the draws of the Python model (make model), not from a s
 
 | corner | draws | lowest rejection, 1 to 3 MHz | median | lowest at 2 MHz | mean at 2 MHz | sigma at 2 MHz | run |
 |---|---|---|---|---|---|---|---|
-| tt_1v20_27 | 2000 | 44.40 dB | 45.82 dB | 47.99 dB | 48.92 dB | 0.30 dB | model tt_1v20_27 |
-| ss_1v08_m40 | 2000 | 42.96 dB | 45.03 dB | 47.17 dB | 48.43 dB | 0.41 dB | model ss_1v08_m40 |
-| ff_1v32_125 | 2000 | 44.88 dB | 45.72 dB | 48.55 dB | 49.14 dB | 0.18 dB | model ff_1v32_125 |
+| tt_1v20_27 | 2000 | 44.16 dB | 45.75 dB | 47.89 dB | 48.81 dB | 0.30 dB | model tt_1v20_27 |
+| ss_1v08_m40 | 2000 | 43.46 dB | 45.55 dB | 47.35 dB | 48.64 dB | 0.42 dB | model ss_1v08_m40 |
+| ff_1v32_125 | 2000 | 44.68 dB | 45.85 dB | 48.37 dB | 48.94 dB | 0.18 dB | model ff_1v32_125 |
 
 The model's summary gives these figures as well:
 
 | corner | figure | value | view |
 |---|---|---|---|
 | tt_1v20_27 | `seeds` | 2000 | model |
-| tt_1v20_27 | `irr_min_nominal_db` | 46.05 | model |
-| tt_1v20_27 | `irr_2m_nominal_db` | 48.98 | model |
-| tt_1v20_27 | `irr_min_mean_db` | 45.8 | model |
-| tt_1v20_27 | `irr_min_sigma_db` | 0.225 | model |
-| tt_1v20_27 | `irr_min_worst_db` | 44.4 | model |
-| tt_1v20_27 | `irr_min_p001_db` | 44.95 | model |
-| tt_1v20_27 | `irr_2m_mean_db` | 48.92 | model |
-| tt_1v20_27 | `irr_2m_sigma_db` | 0.3023 | model |
-| tt_1v20_27 | `irr_2m_worst_db` | 47.99 | model |
-| tt_1v20_27 | `irr_2m_p001_db` | 48.09 | model |
-| tt_1v20_27 | `noise_uvrms` | 62.96 | model |
+| tt_1v20_27 | `irr_min_nominal_db` | 45.83 | model |
+| tt_1v20_27 | `irr_2m_nominal_db` | 48.86 | model |
+| tt_1v20_27 | `irr_min_mean_db` | 45.7 | model |
+| tt_1v20_27 | `irr_min_sigma_db` | 0.2917 | model |
+| tt_1v20_27 | `irr_min_worst_db` | 44.16 | model |
+| tt_1v20_27 | `irr_min_p001_db` | 44.7 | model |
+| tt_1v20_27 | `irr_2m_mean_db` | 48.81 | model |
+| tt_1v20_27 | `irr_2m_sigma_db` | 0.2973 | model |
+| tt_1v20_27 | `irr_2m_worst_db` | 47.89 | model |
+| tt_1v20_27 | `irr_2m_p001_db` | 47.98 | model |
+| tt_1v20_27 | `noise_uvrms` | 62.97 | model |
 | tt_1v20_27 | `im3_dbc` | -35.38 | model |
-| tt_1v20_27 | `loop_error_pct` | -0.2088 | model |
-| tt_1v20_27 | `loop_sigma_pct` | 0.2222 | model |
-| tt_1v20_27 | `rc_error_stage1_pct` | -0.1992 | model |
-| tt_1v20_27 | `rc_error_stage2_pct` | -0.2191 | model |
-| tt_1v20_27 | `rc_error_stage3_pct` | -1.349 | model |
+| tt_1v20_27 | `loop_error_pct` | -0.8765 | model |
+| tt_1v20_27 | `loop_sigma_pct` | 0.2196 | model |
+| tt_1v20_27 | `rc_error_stage1_pct` | 0.04827 | model |
+| tt_1v20_27 | `rc_error_stage2_pct` | 0.02829 | model |
+| tt_1v20_27 | `rc_error_stage3_pct` | -1.104 | model |
 | ss_1v08_m40 | `seeds` | 2000 | model |
-| ss_1v08_m40 | `irr_min_nominal_db` | 45.06 | model |
-| ss_1v08_m40 | `irr_2m_nominal_db` | 48.51 | model |
-| ss_1v08_m40 | `irr_min_mean_db` | 45.02 | model |
-| ss_1v08_m40 | `irr_min_sigma_db` | 0.47 | model |
-| ss_1v08_m40 | `irr_min_worst_db` | 42.96 | model |
-| ss_1v08_m40 | `irr_min_p001_db` | 43.73 | model |
-| ss_1v08_m40 | `irr_2m_mean_db` | 48.43 | model |
-| ss_1v08_m40 | `irr_2m_sigma_db` | 0.4144 | model |
-| ss_1v08_m40 | `irr_2m_worst_db` | 47.17 | model |
-| ss_1v08_m40 | `irr_2m_p001_db` | 47.31 | model |
-| ss_1v08_m40 | `noise_uvrms` | 56.01 | model |
+| ss_1v08_m40 | `irr_min_nominal_db` | 45.64 | model |
+| ss_1v08_m40 | `irr_2m_nominal_db` | 48.73 | model |
+| ss_1v08_m40 | `irr_min_mean_db` | 45.5 | model |
+| ss_1v08_m40 | `irr_min_sigma_db` | 0.4008 | model |
+| ss_1v08_m40 | `irr_min_worst_db` | 43.46 | model |
+| ss_1v08_m40 | `irr_min_p001_db` | 44.2 | model |
+| ss_1v08_m40 | `irr_2m_mean_db` | 48.64 | model |
+| ss_1v08_m40 | `irr_2m_sigma_db` | 0.4247 | model |
+| ss_1v08_m40 | `irr_2m_worst_db` | 47.35 | model |
+| ss_1v08_m40 | `irr_2m_p001_db` | 47.5 | model |
+| ss_1v08_m40 | `noise_uvrms` | 55.98 | model |
 | ss_1v08_m40 | `im3_dbc` | -35.72 | model |
-| ss_1v08_m40 | `loop_error_pct` | 0.818 | model |
-| ss_1v08_m40 | `loop_sigma_pct` | 0.3092 | model |
-| ss_1v08_m40 | `rc_error_stage1_pct` | 0.8325 | model |
-| ss_1v08_m40 | `rc_error_stage2_pct` | 0.8142 | model |
-| ss_1v08_m40 | `rc_error_stage3_pct` | -0.357 | model |
+| ss_1v08_m40 | `loop_error_pct` | -0.5883 | model |
+| ss_1v08_m40 | `loop_sigma_pct` | 0.3041 | model |
+| ss_1v08_m40 | `rc_error_stage1_pct` | 0.3406 | model |
+| ss_1v08_m40 | `rc_error_stage2_pct` | 0.3224 | model |
+| ss_1v08_m40 | `rc_error_stage3_pct` | -0.8435 | model |
 | ff_1v32_125 | `seeds` | 2000 | model |
-| ff_1v32_125 | `irr_min_nominal_db` | 45.74 | model |
-| ff_1v32_125 | `irr_2m_nominal_db` | 49.16 | model |
-| ff_1v32_125 | `irr_min_mean_db` | 45.7 | model |
-| ff_1v32_125 | `irr_min_sigma_db` | 0.1916 | model |
-| ff_1v32_125 | `irr_min_worst_db` | 44.88 | model |
-| ff_1v32_125 | `irr_min_p001_db` | 45.09 | model |
-| ff_1v32_125 | `irr_2m_mean_db` | 49.14 | model |
-| ff_1v32_125 | `irr_2m_sigma_db` | 0.1848 | model |
-| ff_1v32_125 | `irr_2m_worst_db` | 48.55 | model |
-| ff_1v32_125 | `irr_2m_p001_db` | 48.61 | model |
-| ff_1v32_125 | `noise_uvrms` | 72.6 | model |
-| ff_1v32_125 | `im3_dbc` | -38.68 | model |
-| ff_1v32_125 | `loop_error_pct` | -0.4295 | model |
-| ff_1v32_125 | `loop_sigma_pct` | 0.1574 | model |
-| ff_1v32_125 | `rc_error_stage1_pct` | -0.5654 | model |
-| ff_1v32_125 | `rc_error_stage2_pct` | -0.5917 | model |
-| ff_1v32_125 | `rc_error_stage3_pct` | -1.657 | model |
+| ff_1v32_125 | `irr_min_nominal_db` | 45.89 | model |
+| ff_1v32_125 | `irr_2m_nominal_db` | 48.97 | model |
+| ff_1v32_125 | `irr_min_mean_db` | 45.8 | model |
+| ff_1v32_125 | `irr_min_sigma_db` | 0.2072 | model |
+| ff_1v32_125 | `irr_min_worst_db` | 44.68 | model |
+| ff_1v32_125 | `irr_min_p001_db` | 45.08 | model |
+| ff_1v32_125 | `irr_2m_mean_db` | 48.94 | model |
+| ff_1v32_125 | `irr_2m_sigma_db` | 0.1794 | model |
+| ff_1v32_125 | `irr_2m_worst_db` | 48.37 | model |
+| ff_1v32_125 | `irr_2m_p001_db` | 48.42 | model |
+| ff_1v32_125 | `noise_uvrms` | 72.62 | model |
+| ff_1v32_125 | `im3_dbc` | -38.67 | model |
+| ff_1v32_125 | `loop_error_pct` | -0.9432 | model |
+| ff_1v32_125 | `loop_sigma_pct` | 0.1561 | model |
+| ff_1v32_125 | `rc_error_stage1_pct` | -0.1642 | model |
+| ff_1v32_125 | `rc_error_stage2_pct` | -0.1908 | model |
+| ff_1v32_125 | `rc_error_stage3_pct` | -1.259 | model |
 
 ## Plots
 
@@ -184,7 +192,7 @@ The model's summary gives these figures as well:
 
 ![irr_model](irr_model.png)
 
-*Image rejection at 2 MHz over the model's 2000 draws at tt_1v20_27 (model, build/model of 2026-12-24 22:44 UTC), with the 10 mismatch samples of the irr bench marked (extracted, run sasir).*
+*Image rejection at 2 MHz over the model's 2000 draws at tt_1v20_27 (model, build/model of 2026-12-25 02:34 UTC), with the 10 mismatch samples of the irr bench marked (extracted, run sasir).*
 
 ![startup](startup.png)
 
@@ -202,11 +210,11 @@ The model's summary gives these figures as well:
 
 | run | configuration | verdict | commit | date |
 |---|---|---|---|---|
-| sasir | signoff/sasir.toml | OPEN | cd73a89 | 2026-12-24 22:38 UTC |
-| sasir_core | signoff/sasir_core.toml | PASS | cd73a89 | 2026-12-24 22:40 UTC |
-| model tt_1v20_27 | make model |  | not recorded | 2026-12-24 22:44 UTC |
-| model ss_1v08_m40 | make model |  | not recorded | 2026-12-24 22:44 UTC |
-| model ff_1v32_125 | make model |  | not recorded | 2026-12-24 22:44 UTC |
+| sasir | signoff/sasir.toml | OPEN | 6ed6316 | 2026-12-25 02:31 UTC |
+| sasir_core | signoff/sasir_core.toml | PASS | 6ed6316 | 2026-12-25 02:32 UTC |
+| model tt_1v20_27 | make model |  | not recorded | 2026-12-25 02:34 UTC |
+| model ss_1v08_m40 | make model |  | not recorded | 2026-12-25 02:34 UTC |
+| model ff_1v32_125 | make model |  | not recorded | 2026-12-25 02:34 UTC |
 
 The commit of a sign-off run is the newest one whose files equal the inputs that its report hashed. The date is that of the run's report (of the model's summary for the model).
 
@@ -216,5 +224,5 @@ signoff/pending lists these items, rows marked pending above among them:
 
 - `sasir:spec:opamp_low_output`: the op-amp's output NMOS is in triode at 0.12 V out sinking 4.4 uA: -10.9 mV at tt_1v20_27 and -54.4 mV at ff_1v32_125 (+16.4 mV at ss_1v08_m40), because at 125 C the model's saturation voltage stays near 0.145 V; three attempts (72u/2u, 144u/10u, half current) gave -45 to -47 mV at ff and spoiled A2's offset; in the loop A2's output sits at 0.24 V or more with 118 mV of margin
 - `crossing_sum_tail`: the summing pairs' tail is 51 to 55 mV into triode at 1.08 V at the four slow crossings with the bench's 0.44 V common mode, which only the fast corners reach; at the slow corners' own S (0.28 to 0.35 V) it keeps 28 mV
-- `crossing_replica_centring`: the replica's centre sits 1.23 mV above S at ff, 125 C, wcs, 1.08 V, outside the 1 mV that the row replica_centring holds at the sign-off corners (best there 0.95 mV at ff_1v32_125)
+- `crossing_replica_centring`: the replica's centre sits 1.22 mV above S at ff, 125 C, wcs, 1.08 V (make crossings, extracted core), outside the 1 mV that the row replica_centring holds at the sign-off corners (best there 0.95 mV at ff_1v32_125)
 - `crossing_opamp_low_output`: the op-amp's output NMOS misses its 0.12 V output margin at every 125 C crossing (-51 to -54 mV), as in the row opamp_low_output

@@ -8,3 +8,4 @@
 | self-checking failures of the control logic | at most 0 |  |  |  |  |  | not measured |
 | output NMOS margin of the op-amp at 0.12 V out | at least 0 | -10.9 | mV | tt_1v20_27 | -10.9 | 16.4 | missed |
 | input offset sigma of the loop amplifier A1 | at most 0.15 | 0.0953 | mV | tt_1v20_27, sigma of 3 samples | -0.08 | 0.11 | met |
+| placed last pole from 2.77 MHz | at least -1, at most 1 | 0.17 | % | tt_1v20_27 | 0.17 | 0.17 | met |
