@@ -378,3 +378,34 @@ Narrowing the code-3 step
 - Cause: at ss, 125 C, wcs, 1.08 V, the corner that needs the most conductance, vtune rose from 0.884 to 0.978 V, above the window's upper threshold and 102 mV from vdd, where A1 has no room left. The code-3 notch did move up (from -0.39% to +0.10% on the averaged capacitor).
 - Fix: none. The step stays at 4 to 8 units and code 0 stays a reserve that no crossing uses. The code-3 unit beside C_sc takes the notch's shift instead, and the row search_cycle_margin holds the search's margin.
 - Run: sasir.pole's static steps by hand with the g3 fingers of R1, R2, R3 and the replica halved, schematic core, at tt_1v20_27 and both 125 C, wcs, 1.08 V crossings.
+
+Row order against a gradient
+----------------------------
+
+- Symptom: the core's rows ran ip, in, qp, qn from the bottom, so the I pair's centroid sat two row pitches (133 um) below the Q pair's. In the model a gradient of 1%/mm in R and C across the rows took the lowest rejection from 45.83 to 45.36 dB at tt_1v20_27.
+- Cause: a linear gradient scales each row by 1 + g y, y being the row's centre from the core's centre. A row holds its phase's three tunable resistors and, in every stage, the capacitor from its output to the next phase's input. With the pairs at different heights the error over ip, qp, in, qn has a part that alternates in sign from phase to phase, and that part turns the wanted sequence into the image in proportion to g. It adds to or takes from the image that the nominal core already leaves, so the same gradient the other way up raised the band minimum to 45.85 dB.
+- Fix: the rows run ip, qp, qn, in. The I pair takes the outer rows and the Q pair the inner ones, so both pairs share one centroid and the first-order term cancels. The leak left over grows with g squared and is about a thousandth of the old one at 1%/mm. The woven buses are unchanged, so every trace still spends one row on each track beside the same neighbours. Only the taps of the upper three rows moved with their phases. The two copies of the half cell now hold (ip, qp) and (qn, in), with the grounded Metal2 line still between them. `python3 -m sasir.model --gradient 1` gives the figure for the drawn order, which it reads with the row pitch (66.56 um) from the drawing script, and for every other order.
+- Result: the model's nominal circuit of each spread file, under 1%/mm across the rows (lowest 1 to 3 MHz, then 2 MHz, in dB).
+
+  .. list-table::
+     :header-rows: 1
+
+     * - gradient
+       - ip, in, qp, qn
+       - ip, qp, qn, in
+     * - none
+       - 45.83, 48.86
+       - 45.82, 48.87
+     * - R only
+       - 45.66, 49.00
+       - 45.82, 48.86
+     * - C only
+       - 45.53, 48.98
+       - 45.82, 48.86
+     * - R and C
+       - 45.36, 49.09
+       - 45.82, 48.86
+
+  At 5%/mm in R and C the old order fell to 43.62 dB and the new one held 45.82 dB. On the ideal core of chain.py with 0.1 pF of load the two orders give 45.39 and 45.70 dB at 1%/mm, against 45.70 dB without a gradient.
+- Wiring: the spread of Magic's wiring capacitance over the four phases of each node moved from 0.31% to 0.22% at the inputs, 0.05% to 0.10% after stage 1, 0.07% to 0.08% after stage 2 and stayed at 0.03% at the outputs. The total is still 4,014 fF.
+- Run: `make model SEEDS=200 CORNER=tt_1v20_27` on the extracted core of each order, then `python3 -m sasir.model --spreads SPREADS --seeds 200 --gradient 1` on its spread file. The wiring comes from modelbench.core_capacitors on build/extracted/sasir_ppf.spice of each order. `make layout` found no LU.b or wide-metal violation, and `signoff run signoff/sasir_core.toml` ended SIGNOFF PASS with no DRC violation, 264 devices and 13 ports matched by LVS, the planted short string caught by LVS, and the core's own row at 45.45, 45.49 and 45.42 dB (tt_1v20_27, ss_1v08_m40, ff_1v32_125), as before.

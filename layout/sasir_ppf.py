@@ -9,11 +9,14 @@ import kit  # noqa: E402
 import rtune  # noqa: E402
 
 # PHASES
-# Rows from the bottom: the I half (ip, in), then the Q half (qp, qn). Phase
-# numbers follow the sequence ip, qp, in, qn; the capacitor of phase k in each
-# stage lands on the stage's input node of phase k + 1.
+# Phase numbers follow the sequence ip, qp, in, qn; the capacitor of phase k in
+# each stage lands on the stage's input node of phase k + 1.
 PHASES = ["ip", "qp", "in", "qn"]
-ROWS = ["ip", "in", "qp", "qn"]
+
+# Rows from the bottom. The I pair takes the outer rows and the Q pair the inner
+# ones, so both pairs share one centroid and a linear gradient across the rows
+# does not turn into an I/Q imbalance to first order.
+ROWS = ["ip", "qp", "qn", "in"]
 
 # CAPACITORS: side (um) and units, as in spice/sasir_ppf.spice
 CAPACITORS = {1: (55.355, 2), 2: (50.475, 1), 3: (32.41, 1)}
@@ -191,29 +194,43 @@ def woven_bus(cell, plan, bus, y_bottom, twists, y_top):
 
 
 # THE CORE
-def build(rtune_cells, geometry):
-    library = gdstk.Library("sasir_ppf", unit=1e-6, precision=1e-9)
+def capacitor_cells():
     caps = {}
     for stage, (side, _) in CAPACITORS.items():
         caps[stage] = kit.pcells({f"sasir_cmim{stage}": ("cmim", {"w": f"{side}u", "l": f"{side}u"})})[f"sasir_cmim{stage}"]
+    return caps
 
-    plan = floor_plan(geometry, caps)
+
+def row_height(geometry, caps):
     cap_height = max(c.bounding_box()[1][1] - c.bounding_box()[0][1] for c in caps.values())
-    row_height = max(geometry["height"], CAP_Y + cap_height) + 0.5
-    row_pitch = row_height + GAP
+    return max(geometry["height"], CAP_Y + cap_height) + 0.5
+
+
+def row_pitch(geometry=None, caps=None):
+    """Pitch of the phase rows in um."""
+    geometry = geometry or rtune.GEOMETRY
+    return row_height(geometry, caps or capacitor_cells()) + GAP
+
+
+def build(rtune_cells, geometry):
+    library = gdstk.Library("sasir_ppf", unit=1e-6, precision=1e-9)
+    caps = capacitor_cells()
+    plan = floor_plan(geometry, caps)
+    height = row_height(geometry, caps)
+    pitch = row_pitch(geometry, caps)
     y_ab, y_tab = plan["ab"], plan["tab"]
 
     row = phase_row(rtune_cells, caps, geometry, plan)
     half = gdstk.Cell("sasir_ppf_half")
     half.add(gdstk.Reference(row, (0, 0)))
-    half.add(gdstk.Reference(row, (0, row_pitch)))
+    half.add(gdstk.Reference(row, (0, pitch)))
     top = gdstk.Cell("sasir_ppf")
     top.add(gdstk.Reference(half, (0, 0)))
-    top.add(gdstk.Reference(half, (0, 2 * row_pitch)))
+    top.add(gdstk.Reference(half, (0, 2 * pitch)))
 
     # BUSES, one twist in each gap above a row
-    twists = [index * row_pitch + row_height + (GAP - 4 * JOG) / 2 for index in range(4)]
-    y_bottom = twists[0] - row_pitch
+    twists = [index * pitch + height + (GAP - 4 * JOG) / 2 for index in range(4)]
+    y_bottom = twists[0] - pitch
     y_top = twists[-1] + 4 * JOG + 1.0
     for bus in (0, 1, 2):
         woven_bus(top, plan, bus, y_bottom, twists, y_top)
@@ -223,7 +240,7 @@ def build(rtune_cells, geometry):
     # stage's bottom plate to the next phase's track (Metal4).
     for index, name in enumerate(ROWS):
         phase = PHASES.index(name)
-        y = index * row_pitch
+        y = index * pitch
         for bus in (0, 1, 2):
             via(top, track_x(plan, bus, track_of(phase, index)), y + y_ab, 2, 3)
             via(top, track_x(plan, bus, track_of((phase + 1) % 4, index)), y + y_tab, 3, 4)
@@ -231,14 +248,14 @@ def build(rtune_cells, geometry):
                 via(top, track_x(plan, bus, shield), y + sum(geometry["vss"]) / 2, 2, 3)
 
     # GROUNDED LINE BETWEEN THE HALVES
-    y_line = 2 * row_pitch - GAP / 2
+    y_line = 2 * pitch - GAP / 2
     box(top, kit.METAL2, -STRAP_PITCH * 6, y_line - 0.5, plan["end"], y_line + 0.5)
 
     # STRAPS FOR VSS AND THE GATE BUSES
     for slot, name in enumerate(["vss", "g0", "g1", "g2", "g3"]):
         xs = -STRAP_PITCH * (5 - slot)
         box(top, kit.METAL3, xs - TRACE, y_bottom, xs + TRACE, y_top)
-        rails = [index * row_pitch + sum(geometry[name]) / 2 for index in range(4)]
+        rails = [index * pitch + sum(geometry[name]) / 2 for index in range(4)]
         if name == "vss":
             rails.append(y_line)
         for y in rails:
@@ -249,7 +266,7 @@ def build(rtune_cells, geometry):
     for index, name in enumerate(ROWS):
         phase = PHASES.index(name)
         label(top, 3, name, track_x(plan, 0, track_of(phase, 0)), y_bottom + 0.5)
-        label(top, 2, "o" + name, plan["end"] - 0.5, index * row_pitch + y_ab)
+        label(top, 2, "o" + name, plan["end"] - 0.5, index * pitch + y_ab)
 
     for cell in [top, half, row] + list(caps.values()) + list(rtune_cells.values()):
         library.add(cell)

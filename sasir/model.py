@@ -1,6 +1,8 @@
 """Image rejection, noise and intermodulation of the SASIR signal path from its blocks' simulated figures."""
 import argparse
 import csv
+import importlib.util
+import itertools
 import json
 import math
 import sys
@@ -378,6 +380,65 @@ def statistics(values, tail=0.1):
             "worst": measure.worst(values), "p001": float(np.percentile(values, tail))}
 
 
+# GRADIENT ACROSS THE ROWS
+# Each phase is one row of the drawn core: its three tunable resistors and, in
+# every stage, the capacitor from its output to the next phase's input, that is
+# conductance[:, :, phase] and capacitance[:, :, phase].
+
+GRADIENT_PARTS = ("r", "c", "rc")
+
+
+def drawn_rows():
+    """Row order from the bottom and row pitch in um, from the core's drawing script."""
+    spec = importlib.util.spec_from_file_location("sasir_ppf_layout", kit.ROOT / "layout/sasir_ppf.py")
+    layout = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(layout)
+    return list(layout.ROWS), float(layout.row_pitch())
+
+
+def row_positions(rows, pitch_um):
+    """Centre of each phase's row in mm from the core's centre, phase order ip, qp, in, qn."""
+    rows = list(rows)
+    if len(rows) != 4 or sorted(rows) != sorted(PHASES):
+        raise ValueError(f"the rows {rows} must hold each of {', '.join(PHASES)} once")
+    if not (math.isfinite(pitch_um) and pitch_um > 0):
+        raise ValueError(f"the row pitch must be positive, not {pitch_um!r}")
+    return np.array([(rows.index(phase) - 1.5) * pitch_um / 1000 for phase in PHASES])
+
+
+def graded(circuit, rows, pitch_um, slope, part="rc"):
+    """The circuit with every element of a row scaled by 1 + slope * y, slope per mm."""
+    if part not in GRADIENT_PARTS:
+        raise ValueError(f"the gradient goes into one of {GRADIENT_PARTS}, not {part!r}")
+    scale = 1 + slope * row_positions(rows, pitch_um)
+    conductance = circuit.conductance / scale if "r" in part else circuit.conductance
+    capacitance = circuit.capacitance * scale if "c" in part else circuit.capacitance
+    return replace(circuit, conductance=conductance, capacitance=capacitance)
+
+
+def gradient_figures(circuit, rows, pitch_um, slope, frequency=BAND, centre=2e6):
+    """Lowest rejection over the band and at the centre in dB, for the gradient in R, in C and in both."""
+    at_centre = int(np.argmin(np.abs(frequency - centre)))
+    out = {}
+    for part in GRADIENT_PARTS:
+        decibels = chain.decibels(rejection(graded(circuit.take(0), rows, pitch_um, slope, part), frequency)[0])
+        out[part] = (float(decibels.min()), float(decibels[at_centre]))
+    return out
+
+
+def gradient_table(circuit, pitch_um, slope):
+    """Gradient figures of every row order, the most robust first.
+
+    An order turned upside down sees the opposite gradient, and a first-order
+    error can raise the band minimum at one sign only, so orders are ranked by
+    the lower band minimum of the order and its mirror image.
+    """
+    values = {rows: gradient_figures(circuit, rows, pitch_um, slope) for rows in itertools.permutations(PHASES)}
+    lowest = {rows: min(low for low, _ in figures.values()) for rows, figures in values.items()}
+    ranked = sorted(values, key=lambda rows: (-min(lowest[rows], lowest[rows[::-1]]), rows))
+    return [(list(rows), values[rows]) for rows in ranked]
+
+
 # NOISE
 
 def input_noise(circuit, frequency, resistor_current, follower_density, sum_density):
@@ -639,9 +700,14 @@ def main(argv=None):
     parser.add_argument("--corner", default="tt_1v20_27")
     parser.add_argument("--spreads", help="a spread file; by default the block simulations are run first")
     parser.add_argument("--out", default=None, help="folder for summary.json and draws.csv")
+    parser.add_argument("--gradient", type=float, metavar="PCT_PER_MM",
+                        help="also give the rejection under a linear gradient across the core's rows, "
+                             "for the drawn row order and every other")
     args = parser.parse_args(argv)
     if args.seeds < 2:
         parser.error("--seeds must be 2 or more")
+    if args.gradient is not None and not (math.isfinite(args.gradient) and args.gradient > 0):
+        parser.error("--gradient must be a positive percentage per mm")
     kit.corner(args.corner)
     out = Path(args.out or kit.ROOT / "build/model" / args.corner)
     if args.spreads:
@@ -655,10 +721,33 @@ def main(argv=None):
     seeds = list(range(1, args.seeds + 1))
     summary, lowest, centre = figures(spreads, seeds)
     summary["spreads"] = str(path)
+    table = None
+    if args.gradient is not None:
+        rows, pitch = drawn_rows()
+        slope = args.gradient / 100
+        summary["gradient_pct_per_mm"] = args.gradient
+        summary["gradient_rows"] = " ".join(rows)
+        summary["gradient_row_pitch_um"] = pitch
+        for part, (low, middle) in gradient_figures(nominal(spreads), rows, pitch, slope).items():
+            summary[f"gradient_{part}_irr_min_db"] = low
+            summary[f"gradient_{part}_irr_2m_db"] = middle
+        table = gradient_table(nominal(spreads), pitch, slope)
     write_results(out, summary, lowest, centre, seeds)
     for name, value in summary.items():
         print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
+    if table:
+        print_gradient_table(table, args.gradient, rows, pitch)
     return 0
+
+
+def print_gradient_table(table, percent, drawn_order, pitch):
+    print(f"\nrejection in dB, lowest 1 to 3 MHz / at 2 MHz, {percent:g}%/mm upwards across rows {pitch:.2f} um apart,"
+          "\nmost robust first (the lower band minimum of an order and its mirror image)")
+    print(f"{'rows from the bottom':<22}" + "".join(f"{name:>16}" for name in ("R", "C", "R and C")))
+    for rows, values in table:
+        mark = "  drawn" if rows == list(drawn_order) else ""
+        cells = "".join(f"{low:>9.2f} /{middle:>5.1f}" for low, middle in (values[part] for part in GRADIENT_PARTS))
+        print(f"{' '.join(rows):<22}{cells}{mark}")
 
 
 if __name__ == "__main__":

@@ -235,3 +235,107 @@ def test_spreads_are_not_changed_by_the_model():
     before = copy.deepcopy(values)
     model.figures(values, [1, 2])
     assert values["stages"][0]["conductance"] == before["stages"][0]["conductance"]
+
+
+# GRADIENT ACROSS THE ROWS
+
+PITCH = 66.555  # um
+SPLIT = ["ip", "in", "qp", "qn"]  # I pair below the Q pair
+SHARED = ["ip", "qp", "qn", "in"]  # one centroid for both pairs
+
+
+def core():
+    return ideal(chain.RESISTANCES, chain.CAPACITANCES, load=0.1e-12)
+
+
+def image_over_wanted(circuit, frequency):
+    output = model.responses(circuit, frequency, [model.sequence(chain.WANTED), model.sequence(chain.IMAGE)])[0]
+    return output[:, 1] / output[:, 0]
+
+
+@pytest.mark.parametrize("circuit", [core(), model.nominal(spreads())], ids=["ideal", "case"])
+def test_no_gradient_gives_the_nominal_figure(circuit):
+    decibels = chain.decibels(model.rejection(circuit, model.BAND)[0])
+    at_centre = int(np.argmin(np.abs(model.BAND - 2e6)))
+    for rows in (SPLIT, SHARED):
+        for lowest, centre in model.gradient_figures(circuit, rows, PITCH, 0.0).values():
+            assert lowest == decibels.min()
+            assert centre == decibels[at_centre]
+
+
+@pytest.mark.parametrize("part", model.GRADIENT_PARTS)
+def test_shared_centroid_cancels_the_gradient(part):
+    circuit = core()
+    nominal = chain.decibels(model.rejection(circuit, model.BAND)[0]).min()
+    split = model.gradient_figures(circuit, SPLIT, PITCH, 0.01)[part][0]
+    shared = model.gradient_figures(circuit, SHARED, PITCH, 0.01)[part][0]
+    assert split < nominal - 0.1
+    assert shared > split + 0.1
+    assert shared == pytest.approx(nominal, abs=0.005)
+
+
+def test_gradient_of_both_costs_about_the_sum_of_its_parts():
+    circuit = core()
+    nominal = chain.decibels(model.rejection(circuit, model.BAND)[0]).min()
+    figures = model.gradient_figures(circuit, SPLIT, PITCH, 0.01)
+    loss = {part: nominal - figures[part][0] for part in model.GRADIENT_PARTS}
+    assert loss["rc"] == pytest.approx(loss["r"] + loss["c"], rel=0.2)
+
+
+@pytest.mark.parametrize("rows, power", [(SPLIT, 1), (SHARED, 2)])
+def test_image_leak_grows_with_the_order_of_the_error(rows, power):
+    # The split order leaks image in proportion to the gradient; the shared
+    # centroid leaves only the second-order term, so doubling g gives 4 times.
+    circuit = core()
+    frequency = np.array([1e6, 2e6, 3e6])
+    clean = image_over_wanted(circuit, frequency)
+    leak = [np.abs(image_over_wanted(model.graded(circuit, rows, PITCH, slope), frequency) - clean)
+            for slope in (0.01, 0.02)]
+    assert leak[1] / leak[0] == pytest.approx(2 ** power, rel=0.05)
+
+
+def test_rejection_loss_of_the_split_order_doubles_with_the_gradient():
+    circuit = core()
+    nominal = chain.decibels(model.rejection(circuit, model.BAND)[0]).min()
+    loss = [nominal - model.gradient_figures(circuit, SPLIT, PITCH, slope)["rc"][0] for slope in (0.01, 0.02)]
+    assert loss[1] / loss[0] == pytest.approx(2, rel=0.15)
+
+
+def test_rows_scale_their_own_phase():
+    circuit = core()
+    moved = model.graded(circuit, SPLIT, PITCH, 0.01, "c")
+    assert np.array_equal(moved.conductance, circuit.conductance)
+    # ip is the bottom row, 1.5 pitches below the centre; it is phase 0.
+    assert moved.capacitance[0, :, 0] == pytest.approx(circuit.capacitance[0, :, 0] * (1 - 0.01 * 1.5 * PITCH / 1000))
+
+
+@pytest.mark.parametrize("rows", [["ip", "in", "qp"], ["ip", "in", "qp", "qp"], ["ip", "in", "qp", "qn", "ip"],
+                                  ["ip", "in", "qp", "xn"]])
+def test_garbled_row_order_fails(rows):
+    with pytest.raises(ValueError, match="each of"):
+        model.gradient_figures(core(), rows, PITCH, 0.01)
+
+
+def test_gradient_goes_into_a_known_part():
+    with pytest.raises(ValueError, match="one of"):
+        model.graded(core(), SHARED, PITCH, 0.01, "l")
+
+
+def test_drawn_rows_share_one_centroid():
+    rows, pitch = model.drawn_rows()
+    position = dict(zip(model.PHASES, model.row_positions(rows, pitch)))
+    assert 40 < pitch < 100
+    assert position["ip"] + position["in"] == pytest.approx(position["qp"] + position["qn"], abs=1e-9)
+
+
+def test_gradient_figures_reach_the_summary(tmp_path, capsys):
+    assert model.main(["--spreads", CASE, "--seeds", "2", "--out", str(tmp_path), "--gradient", "1"]) == 0
+    summary = json.loads((tmp_path / "summary.json").read_text())
+    rows, pitch = model.drawn_rows()
+    expected = model.gradient_figures(model.nominal(spreads()), rows, pitch, 0.01)
+    assert summary["gradient_rows"] == " ".join(rows)
+    for part, (lowest, centre) in expected.items():
+        assert summary[f"gradient_{part}_irr_min_db"] == pytest.approx(lowest)
+        assert summary[f"gradient_{part}_irr_2m_db"] == pytest.approx(centre)
+    table = [line for line in capsys.readouterr().out.splitlines() if line.endswith("drawn")]
+    assert len(table) == 1 and table[0].startswith(" ".join(rows))
