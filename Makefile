@@ -97,7 +97,7 @@ spread: deps rtl extracted
 SPREADS ?=
 model: deps extracted
 	$(PYTHON) -m sasir.model --corner $(CORNER) --seeds $(if $(filter command line,$(origin SEEDS)),$(SEEDS),2000) \
-		$(if $(SPREADS),--spreads $(SPREADS)) --out $(BUILD)/model/$(CORNER)
+		$(if $(SPREADS),--spreads $(SPREADS)) $(if $(GRADIENT),--gradient $(GRADIENT)) --out $(BUILD)/model/$(CORNER)
 
 clean:
 	rm -rf $(BUILD)

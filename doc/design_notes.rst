@@ -123,6 +123,7 @@ Op-amp output NMOS at 0.12 V and 125 C
 - Cause: at 125 C the model's saturation voltage in weak inversion stays at about 0.145 V whatever the size, above the 0.12 V output.
 - Attempts at ff_1v32_125: xm6 at 72u/2u gave -45.1 mV with -16.5 mV of offset; xm6 at 144u/10u gave -46.3 mV with -8.1 mV of offset; the output stage at half current gave -46.6 mV with -11.4 mV of offset and 54 degrees. None was kept, because each spoils A2's offset. In the loop, A2's output sits at 0.24 to 0.39 V with 118 to 199 mV of margin (tune bench).
 - Run: bench/block/opamp.sp outside signoff at ff_1v32_125 and tt_1v20_27 with each change.
+- Record: the three attempts were run again with ``signoff sim signoff/sasir.toml opamp --corner ff_1v32_125`` on the tree with the switched capacitor changed, and their changes and printed figures are kept in doc/attempts (xm6 at 72u/2u: -45.1 mV with -16.5 mV of offset; xm6 at 144u/10u: -46.3 mV with -8.1 mV; xm7 at half width, so half the output current: -59.0 mV with -30.6 mV). The row opamp_low_output names them as out of reach, and stays in signoff/pending.
 
 Lock-pair thresholds lost in mismatch
 -------------------------------------

@@ -200,10 +200,7 @@ Review of the search, the corners and the drawn core
 The landed lock pair, crossings and drawn core were read with a whole CI run
 on a fresh clone, runs of the project's decks at combinations that CI never
 ran, and the netlists, logic, layout and pending list. A second reading of
-revision 4 checked the planned work against the files. The loop's findings
-are below. The findings on CI's cost, the notes on the rppd bodies'
-capacitance, the datasheet's labels and the core's row order (W2 to W5, X2)
-are kept with the work that mends them.
+revision 4 checked the planned work against the files.
 
 .. list-table::
    :header-rows: 1
@@ -239,3 +236,28 @@ are kept with the work that mends them.
      - minor
      - the window rows now also judge the replica drop's drift below 0.1%, and make crossings opens at the loop alone's 0.1% time. The high reading was the Q swap's tail in the image window, not the pole, so the swap now settles 3 us (design note "Irr windows and the Q swap's tail")
      - rows irr_window_after_drift, irr_window_after_drift_mismatch and psrr_window_after_drift
+   * - W2
+     - the fresh-clone CI run took 3.20 CPU-hours on the review's machine against 2.3 to 2.5 on ours, before the model, the logic bench and the flow were added
+     - serious
+     - not met. The irr and psrr windows now open about 1 us after each corner's own 0.1% drift time (9 us at tt and ff, 11 us at ss, against 11 and 16 us), which saves some 30 simulated microseconds. The rest is held by locked rows: the whole-IP start-up at three corners (loop_settling), ten irr and ten psrr samples, and the 50 us that the clock-stop and crossing rows must see beyond. The same benches cost 8,163 to 12,877 s of CPU in three runs on this machine, so the machine's own speed moves the figure by half
+     - Bench times, per bench, from each run's logs
+   * - W3
+     - the notes said the extracted strings carry almost none of their rppd bodies' capacitance, while the whole-IP netlist keeps the model's own body capacitance tied to vss
+     - minor
+     - the README's Layout section and the note "Floating rppd bodies in the extracted core" now say what each netlist keeps: the whole-IP benches see the model's full body capacitance, and only Magic's raw netlist, on which the core's row is judged, sees about half of it in series with Magic's own
+     - reading
+   * - W4
+     - values.csv labels every whole-IP row "schematic" although its runs simulate the extracted core
+     - minor
+     - the datasheet labels each figure by the cells that its run simulated (extracted, schematic, model, RTL, routed logic), and the placed pole of the model bench as the extracted core's
+     - tests of sasir/datasheet.py; doc/datasheet.md
+   * - W5
+     - the core's rows ran ip, in, qp, qn, so the I and Q centroids lay two rows apart and a linear gradient became an I/Q imbalance
+     - minor
+     - the rows run ip, qp, qn, in, so both pairs share one centroid, with the weave unchanged. The model prints the rejection under a gradient across the drawn rows (``--gradient``, ``make model GRADIENT=1``): at 1%/mm in R and C the old order gave 45.36 dB and the new one 45.82 dB, the nominal figure (design note "Row order against a gradient")
+     - signoff/sasir_core.toml (DRC, LVS, the core's row); tests of the gradient figure in tests/test_model.py
+   * - X2
+     - cutting irr, psrr and startup to their windows still leaves CI above 2 CPU-hours once the model, the pole rows and the flow are added
+     - serious
+     - partly. One tune transient a corner gives the model's loop error and the placed pole, and the windows open on the 0.1% criterion. The start-up at ss and ff stays a whole-IP run, because the locked row loop_settling judges that bench at three corners. The model's planted fault still needs the clocked transient, because only it sees C_sc. CPU time is read from every ngspice child (Bench times)
+     - Bench times

@@ -163,7 +163,7 @@ def bias_loop(folder, bench_log):
 
 def whole_ip(corner, bench, folder, opening_us):
     folder, header = prepare(corner, folder)
-    params = {"open_cool": opening_us, "open_hot": opening_us} if bench == "irr" else None
+    params = {"open_cool": opening_us, "open_slow": opening_us, "open_hot": opening_us} if bench == "irr" else None
     log = simulate(expand(ROOT / f"bench/{bench}.sp", header, leaf_netlist(folder), params), folder, bench)
     figures = getattr(post, bench)(measure.read_wrdata(folder / f"{bench}.dat"))
     figures["cpu_s"] = post.cpu_seconds(log)

@@ -17,13 +17,13 @@ def test_sixteen_crossings_with_and_against():
 
 def test_expand_inlines_parents_and_fixtures_and_sets_params(tmp_path):
     text = crossing.expand(crossing.ROOT / "bench/irr.sp", tmp_path / "h.spice", tmp_path / "n.spice",
-                           {"open_cool": 30, "open_hot": 31})
+                           {"open_cool": 30, "open_slow": 32, "open_hot": 31})
     lines = text.splitlines()
     assert lines[0].startswith("SASIR image rejection")
     assert lines[1:3] == [f".include {tmp_path / 'h.spice'}", f".include {tmp_path / 'n.spice'}"]
     assert "$ROOT" not in text
     assert ".subckt sasir_top" in text and ".subckt sasir_quadrature" in text
-    assert ".param open_cool=30 open_hot=31" in lines
+    assert ".param open_cool=30 open_slow=32 open_hot=31" in lines
 
 
 def test_expand_refuses_a_param_it_cannot_find(tmp_path):

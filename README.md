@@ -66,11 +66,11 @@ The switched capacitor's switches are sized to settle at the slow hot corner, an
 
 ## Layout
 
-`make layout` draws the core (sasir_ppf) with gdstk and the kit's PCells (layout/sasir_ppf.py, and layout/rtune.py for the three tunable resistors) into build/layout/sasir_ppf.gds, 418 by 271 um. Each phase is one row holding the three tunable resistors and the cap_cmim capacitors of the three stages (two 55.4 um units, one of 50.5 um and one of 32.4 um). A tunable resistor is its rppd string (2 by 22.94 um segments at a 3 um pitch, joined as a serpentine, with a dummy at each end tied to vss) below its triode rows, with ptap1 ties no more than 15 um apart. The I half (ip, in) and the Q half (qp, qn) are one cell placed twice, with a grounded Metal2 line between them. Every node that feeds another phase's capacitor runs in a vertical bus of four Metal3 traces between grounded shields. The traces move one track at every row, and the outer one crosses back on Metal4, so each phase spends the same length on every track and has the same neighbours. The gate buses g0 to g3 and vss run along every row on Metal2, and every port is labelled on metal in the top cell.
+`make layout` draws the core (sasir_ppf) with gdstk and the kit's PCells (layout/sasir_ppf.py, and layout/rtune.py for the three tunable resistors) into build/layout/sasir_ppf.gds, 418 by 271 um. Each phase is one row holding the three tunable resistors and the cap_cmim capacitors of the three stages (two 55.4 um units, one of 50.5 um and one of 32.4 um). A tunable resistor is its rppd string (2 by 22.94 um segments at a 3 um pitch, joined as a serpentine, with a dummy at each end tied to vss) below its triode rows, with ptap1 ties no more than 15 um apart. The rows run ip, qp, qn, in from the bottom, so the I pair and the Q pair share one centroid and a linear gradient across the core does not become an I/Q imbalance to first order (design note "Row order against a gradient"). Two rows make one cell, placed twice, with a grounded Metal2 line between them. Every node that feeds another phase's capacitor runs in a vertical bus of four Metal3 traces between grounded shields. The traces move one track at every row, and the outer one crosses back on Metal4, so each phase spends the same length on every track and has the same neighbours. The gate buses g0 to g3 and vss run along every row on Metal2, and every port is labelled on metal in the top cell.
 
 ![The drawn core, drawn by make picture](doc/layout.png)
 
-`signoff run signoff/sasir_core.toml` passes the kit's DRC, matches LVS (the resistor cells list their rppd segments as drawn) and judges the core's own row on Magic's extraction. Magic finds 4,014 fF of wiring, and the wiring capacitance of the four phases of each node agrees within 0.31% (inputs), 0.05% (after stage 1), 0.07% (after stage 2) and 0.03% (outputs). `make layout` also measures the kit's LU.b and wide-metal spacing rules with our own script (sasir/kitrules.py), which finds no violation. The kit's rppd model carries its own poly-to-body capacitance (about 2.8 fF at each end of a 2 by 22.94 um segment) to its third terminal. Magic puts that terminal of each segment on a floating net of its own, held by its 6 fF to the substrate, so in Magic's raw netlist, on which the core's own row is judged, the model's capacitance sits in series with Magic's and about half of it is seen. The whole-IP benches simulate `make extracted`, Magic's netlist with those body nets tied to vss, so the model's full body capacitance is kept there, and the MOS fingers joined (2,946 fF of wiring kept), and one irr run at tt_1v20_27 on it took 171 s of CPU against 173 s with the schematic core of single-device strings.
+`signoff run signoff/sasir_core.toml` passes the kit's DRC, matches LVS (the resistor cells list their rppd segments as drawn) and judges the core's own row on Magic's extraction. Magic finds 4,014 fF of wiring, and the wiring capacitance of the four phases of each node agrees within 0.22% (inputs), 0.10% (after stage 1), 0.08% (after stage 2) and 0.03% (outputs). `make layout` also measures the kit's LU.b and wide-metal spacing rules with our own script (sasir/kitrules.py), which finds no violation. The kit's rppd model carries its own poly-to-body capacitance (about 2.8 fF at each end of a 2 by 22.94 um segment) to its third terminal. Magic puts that terminal of each segment on a floating net of its own, held by its 6 fF to the substrate, so in Magic's raw netlist, on which the core's own row is judged, the model's capacitance sits in series with Magic's and about half of it is seen. The whole-IP benches simulate `make extracted`, Magic's netlist with those body nets tied to vss, so the model's full body capacitance is kept there, and the MOS fingers joined (2,946 fF of wiring kept), and one irr run at tt_1v20_27 on it took 171 s of CPU against 173 s with the schematic core of single-device strings.
 
 ## Ports
 
@@ -108,7 +108,7 @@ Other targets:
 | `make bench BENCH=irr CORNER=tt_1v20_27` | one bench at one corner, no mismatch samples |
 | `make crossings` | each block's shortest bench once at every crossing of the specification's ranges, and the whole-IP irr and start-up where the code reaches 3 |
 | `make spread` | f C_sc R_rep of the loop alone over ten fixed seeds at tt_1v20_27 |
-| `make model SEEDS=2000 CORNER=tt_1v20_27` | the model's distribution of image rejection (band minimum and at 2 MHz: mean, sigma, worst draw and 0.1% point), its input-referred noise and the IM3 of two 100 mV tones, into build/model/CORNER (summary.json, draws.csv). It first runs the model bench's block simulations at CORNER; `SPREADS=build/signoff/sasir/spec/model/CORNER/spreads.json` takes the spread file of a sign-off run instead |
+| `make model SEEDS=2000 CORNER=tt_1v20_27` | the model's distribution of image rejection (band minimum and at 2 MHz: mean, sigma, worst draw and 0.1% point), its input-referred noise and the IM3 of two 100 mV tones, into build/model/CORNER (summary.json, draws.csv). It first runs the model bench's block simulations at CORNER; `SPREADS=build/signoff/sasir/spec/model/CORNER/spreads.json` takes the spread file of a sign-off run instead, and `GRADIENT=1` adds the rejection under a linear gradient of 1%/mm in R and C across the core's rows, for every row order |
 | `make logicbench` | the logic's self-checking testbench and reset test in Icarus |
 | `make flow` | the stock OpenROAD flow on the logic, slow and fast corners with a 5% derate, into build/flow |
 | `make datasheet` | doc/datasheet.md and its plots (`make plots`) from the last `make signoff` and `make model` |
@@ -134,4 +134,4 @@ The whole `.ci/run` at the commit named above took 39 min 20 s of wall time on 8
 
 ## Status
 
-The core is drawn, passes the kit's DRC and LVS, and every whole-IP bench simulates its extracted netlist; the other blocks are schematics. Every row of the specification is built and runs in CI: the transistor rows, the model's agreement with the transistors, the logic's testbench and reset test, and the flow's violations and slack. Every locked row is met at the three sign-off corners; the stretch row on the model's IM3 is missed (-35.4 dBc against -50 dBc). Of the project's own rows only the op-amp's output margin at 0.12 V is missed. The loop's placed pole lies within 0.5% of 2.77 MHz at the sign-off corners and at the code-3 and code-1 crossings, and the code search keeps 38.4 mV of margin against cycling. The four planted faults (the op-amp's compensation and the switched capacitor's size in circuits, a short resistor string in the layout, the lock qualifiers exchanged in the logic) are each caught. `signoff run signoff/sasir_core.toml` ends SIGNOFF PASS, and `signoff run signoff/sasir.toml` SIGNOFF OPEN, with the rows still missed listed with their best figures in signoff/pending. The "Design review" note keeps the review of the plan with the run that covers each finding, and "Design notes" the design failures met so far.
+The core is drawn, passes the kit's DRC and LVS, and every whole-IP bench simulates its extracted netlist; the other blocks are schematics. Every row of the specification is built and runs in CI: the transistor rows, the model's agreement with the transistors, the logic's testbench and reset test, and the flow's violations and slack. Every locked row is met at the three sign-off corners; the stretch row on the model's IM3 is missed (-35.4 dBc against -50 dBc). Of the project's own rows only the op-amp's output margin at 0.12 V is missed; it is recorded as out of reach after three attempts (doc/attempts), and in the loop A2's output sits at 0.24 V or more with 118 mV of margin. The loop's placed pole lies within 0.5% of 2.77 MHz at the sign-off corners and at the code-3 and code-1 crossings, and the code search keeps 38.4 mV of margin against cycling. The four planted faults (the op-amp's compensation and the switched capacitor's size in circuits, a short resistor string in the layout, the lock qualifiers exchanged in the logic) are each caught. `signoff run signoff/sasir_core.toml` ends SIGNOFF PASS, and `signoff run signoff/sasir.toml` SIGNOFF OPEN, with the rows still missed listed with their best figures in signoff/pending. The "Design review" note keeps the review of the plan with the run that covers each finding, and "Design notes" the design failures met so far.
