@@ -36,30 +36,40 @@ Whole sign-off
 
 Measured in one ``.ci/run`` on a fresh clone of the repository with an empty
 HOME and a read-only copy of shared/ beside it, on the 8-core machine, at the
-commit "Crossings from the extracted core with the 0.1% opening and the
-changed switched capacitor; spread rerun; pending figures of that run" (the
-placed-pole and code-search benches built). The whole ``.ci/run`` took
-39 min 20 s of wall time and 12,877 s of CPU time by /usr/bin/time (user
-12,709 s, system 167 s), 3.58 hours. ``signoff run signoff/sasir.toml`` took
-2,261 s of wall time and ``signoff run signoff/sasir_core.toml`` 87 s. That
-is over the 3 hours that let CI land on a 2-core machine, and over CI's
-30-minute aim on 8 cores. The CPU time of each bench below is the sum of the
-``cpu_s`` figures of its runs (the ngspice CPU time where a run's post does
-not print one), read from the run's logs under build/signoff/sasir and
-build/signoff/sasir_core. They add up to 12,762 s.
+commit "Windows open 1 us after each corner's 0.1% drift, the op-amp's output
+row recorded out of reach with three attempts, the core's rows against a
+gradient in the README and review, and the review's smaller findings". The
+whole ``.ci/run`` took 37 min 57 s of wall time and 12,939 s of CPU time by
+/usr/bin/time (user 12,812 s, system 126 s), 3.59 hours. ``signoff run
+signoff/sasir.toml`` spent 2,044 s on its rows. That is over the 3 hours that
+let CI land on a 2-core machine, over the 2 hours that the review of the
+drawn core asks for (W2), and over CI's 30-minute aim on 8 cores. The CPU
+time of each bench below is the sum of the ``cpu_s`` figures of its runs
+(the ngspice CPU time where a run's post does not print one), read from the
+run's logs under build/signoff/sasir and build/signoff/sasir_core. They add
+up to 12,830 s.
 
-Every bench ran 25 to 85% dearer than in the run at "Merge branch 'model'"
-below, the small-signal loop bench (no transient) by 22% and the start-up by
-42%, so most of the rise is the machine's, not the circuit's. The tune bench
-at tt_1v20_27 took 102.6 s of CPU run by hand on the same circuit while the
-crossing sweep shared the machine, against 181.5 s in this run. The new
-benches (pole_code3, pole_code1, cycle) add 535 s and the placed pole 30 to
-45 s to each model bench run, and the Q swap's longer settling adds 1 us to
-each irr run.
+The machine has slowed since the earlier runs below. Every bench, the
+small-signal loop bench too, cost 25 to 85% more than in the run at "Merge
+branch 'model'", and one irr run at tt_1v20_27 alone on the machine
+(``signoff sim ... -j 1``) took 344.7 s against 171 s in an earlier session.
+The irr windows now open 2 us earlier at tt and 7 us earlier at ff and the
+psrr window 2 us earlier, yet the irr runs cost more than in the run before
+(323 against 220 s at tt). The new benches (pole_code3, pole_code1, cycle)
+add 471 s and the placed pole 30 to 45 s to each model bench run.
 
-The whole-IP benches, the tune, model and pole benches and the core's own
-bench simulate the extracted core; the rest of the circuit is schematic. The
-aggressor runs on the shared rails.
+Why 2 hours is not reached, bench by bench:
+
+- startup (2,860 s): the locked row loop_settling judges this whole-IP bench
+  at all three corners, and its final window must lie beyond the 50 us limit.
+- irr (4,129 s) and psrr (2,017 s): the specification holds ten mismatch
+  samples of each, and every window now opens 1 us after its corner's 0.1%
+  drift time, the least that the window rows allow.
+- clockstop, cross_slow and cross_fast (1,290 s): their rows judge a
+  retuning and a settling against 50 us, so each run reaches past that.
+- tune, model, the pole benches and the core (1,557 s): each runs one
+  transient or ac set a corner, and the model bench's transient serves both
+  the model's loop error and the placed pole.
 
 .. list-table::
    :header-rows: 1
@@ -70,108 +80,108 @@ aggressor runs on the shared rails.
      - CPU time a run
      - CPU time
    * - irr
-     - 23 us transient at tt and ss (windows open at 11 us), 28 us at ff (16 us)
+     - 20 us transient at tt and ff (windows open at 9 us), 22 us at ss (11 us)
      - tt_1v20_27, ss_1v08_m40, ff_1v32_125 and ten mismatch samples at
        tt_1v20_27
-     - 219.9 s at tt_1v20_27, 215.9 s at ss_1v08_m40, 321.6 s at
-       ff_1v32_125, 216 to 324 s a sample
-     - 3,455 s
+     - 323.2 s at tt_1v20_27, 356.0 s at ss_1v08_m40, 347.2 s at
+       ff_1v32_125, 278 to 347 s a sample
+     - 4,129 s
    * - startup
      - 60 us transient
      - three corners
-     - 936.6, 1,019.2 and 1,046.0 s (tt, ss, ff)
-     - 3,002 s
+     - 922.5, 952.1 and 985.3 s (tt, ss, ff)
+     - 2,860 s
    * - psrr
-     - 16 us transient (window opens at 11 us)
+     - 14 us transient (window opens at 9 us)
      - ten mismatch samples at tt_1v20_27
-     - 221.5 to 266.2 s
-     - 2,420 s
+     - 195.1 to 207.1 s
+     - 2,017 s
    * - cross_slow, cross_fast (loop alone)
      - 60 us transients at ss, 125 C, wcs, 1.08 V and ff, -40 C, bcs,
        1.32 V
      - one each
-     - 345.4 and 362.3 s
-     - 708 s
+     - 342.7 and 392.7 s
+     - 735 s
    * - tune
      - two 40 us transients of the loop and the core, no logic
      - three corners
-     - 181.5, 193.2 and 170.9 s
-     - 546 s
+     - 175.5, 214.7 and 153.4 s
+     - 544 s
    * - clockstop (loop alone)
      - 103 us transient, clock stopped from 28 to 48 us
      - tt_1v20_27
-     - 543.7 s
-     - 544 s
+     - 554.0 s
+     - 554 s
    * - model
      - operating-point code search, a 13 us sasir_tune transient, block
        operating points, ac, dc and noise runs, 32 mismatch copies of each
        block, 16 of the loop, one ac run of the whole IP and the placed
        pole's two ac runs
      - three corners
-     - 134.0, 148.7 and 126.2 s
-     - 409 s
+     - 127.1, 145.4 and 116.5 s
+     - 389 s
    * - pole_code3, pole_code1
      - operating-point code search, a 20 us sasir_tune transient and the
        placed pole's ac runs at each crossing
      - ss and ff at 125 C, wcs, 1.08 V, and ff, -40 C, bcs, 1.32 V
-     - 291.0 s (two crossings) and 146.1 s
-     - 437 s
+     - 249.1 s (two crossings) and 115.8 s
+     - 365 s
    * - core (signoff/sasir_core.toml)
      - 17 ac sweeps of the extracted core, Magic's netlist as it is
      - three corners
-     - 71.0, 75.5 and 80.7 s
-     - 227 s
+     - 80.7, 82.9 and 95.7 s
+     - 259 s
    * - clockphase
      - sasir_scres with the logic, clk_ref stopped in each of four phases
      - tt_1v20_27
-     - 226.4 s
-     - 226 s
+     - 220.3 s
+     - 220 s
    * - loop
      - operating point and ac runs at every code
      - three corners
-     - 52.3 to 55.1 s
-     - 161 s
+     - 40.8 to 48.6 s
+     - 134 s
    * - planted faults
      - the loop bench on the compensation fault at three corners, the model
        bench on the C_sc fault at tt_1v20_27, the logic bench on the lock
        qualifier fault
      - five runs
-     - 45.1 to 52.6 s (loop), 114.6 s (model), 1.1 s (logic)
-     - 260 s
+     - 36.3 to 52.1 s (loop), 103.7 s (model), 1.0 s (logic)
+     - 238 s
    * - cycle
      - dc sweeps of the window (nominal and eight mismatch draws) and of R3
        at each code, four crossings
      - once
-     - 97.4 s
-     - 97 s
+     - 105.7 s
+     - 106 s
    * - lock
      - sasir_lock's thresholds from dc sweeps, its response and ripple from
        three short transients
      - three corners and ten samples
-     - 7.0 to 8.4 s
-     - 96 s
+     - 6.5 to 10.7 s
+     - 109 s
    * - flow
      - the stock OpenROAD flow on the logic to the routed and checked block,
        two cores
      - once
-     - 91.9 s
-     - 92 s
+     - 89.7 s
+     - 90 s
    * - noise
      - operating point and noise runs
      - three corners
-     - 17.3 to 19.2 s
-     - 55 s
+     - 16.9 to 18.6 s
+     - 53 s
    * - opamp, window, bias, replica, logic
      - operating points, ac runs, short transients, and the logic's
        testbench and reset test in Icarus
      - 33, 3, 3, 3 and 1 runs
-     - 0.3 to 3.3 s
-     - 27 s
+     - 0.3 to 3.8 s
+     - 29 s
    * - sum of the benches
      -
      -
      -
-     - 12,762 s (3.55 hours)
+     - 12,830 s (3.56 hours)
 
 The layout, the rule script, the extraction, the tests and the layout fault
 of signoff/sasir_core.toml (LVS catches it with no simulation) took under a

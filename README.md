@@ -17,18 +17,18 @@ SASIR is a 2 MHz low-IF image-reject polyphase filter for the 433 MHz receiver o
 
 ## Results
 
-The core (sasir_ppf) is drawn and extracted; every other block is a schematic. Every figure below was printed by one `.ci/run` on a fresh clone at the commit "Crossings from the extracted core with the 0.1% opening and the changed switched capacitor; spread rerun; pending figures of that run", which ran `signoff run signoff/sasir.toml` and `signoff run signoff/sasir_core.toml`, and the model's distributions by `make model` on the spread files of that run. The datasheet, doc/datasheet.md (`make datasheet`), holds every figure of that run with its limit, corner, view and status, and the plots; this table is its summary. The column "view" says what was simulated: "extracted core" means the whole IP with the core's extracted netlist (`make extracted`, see Layout) and every other block as a schematic; "core alone" means the extracted core by itself (Magic's netlist as it is); "schematic" means a block bench that does not contain the core; "loop alone" means sasir_tune, sasir_scres, the window, the lock pair, the bias and the logic with the core's gate load (bench/fixture/loop_alone.spice, schematic); "model" means the Python model on the spread file of its bench's block simulations; "RTL" and "routed logic" mean the logic in Icarus and after the OpenROAD flow. All ngspice runs use the kit's models, the real switched capacitor, the logic in d_cosim, the aggressor and the bond wires, except that small-signal figures (loop, noise, and the model bench's transistor ac) use the averaged switched capacitor at the operating point that a start-up transient reaches, so they are estimates. signoff prints "schematic" beside every figure of a models configuration, the whole-IP figures too; the view column and the datasheet say what each run simulated.
+The core (sasir_ppf) is drawn and extracted; every other block is a schematic. Every figure below was printed by one `.ci/run` on a fresh clone at the commit "Windows open 1 us after each corner's 0.1% drift, the op-amp's output row recorded out of reach with three attempts, the core's rows against a gradient in the README and review, and the review's smaller findings", which ran `signoff run signoff/sasir.toml` and `signoff run signoff/sasir_core.toml`, and the model's distributions by `make model` on the spread files of that run. The datasheet, doc/datasheet.md (`make datasheet`), holds every figure of that run with its limit, corner, view and status, and the plots; this table is its summary. The column "view" says what was simulated: "extracted core" means the whole IP with the core's extracted netlist (`make extracted`, see Layout) and every other block as a schematic; "core alone" means the extracted core by itself (Magic's netlist as it is); "schematic" means a block bench that does not contain the core; "loop alone" means sasir_tune, sasir_scres, the window, the lock pair, the bias and the logic with the core's gate load (bench/fixture/loop_alone.spice, schematic); "model" means the Python model on the spread file of its bench's block simulations; "RTL" and "routed logic" mean the logic in Icarus and after the OpenROAD flow. All ngspice runs use the kit's models, the real switched capacitor, the logic in d_cosim, the aggressor and the bond wires, except that small-signal figures (loop, noise, and the model bench's transistor ac) use the averaged switched capacitor at the operating point that a start-up transient reaches, so they are estimates. signoff prints "schematic" beside every figure of a models configuration, the whole-IP figures too; the view column and the datasheet say what each run simulated.
 
 | figure | limit | tt_1v20_27 | ss_1v08_m40 | ff_1v32_125 | view | bench |
 |---|---|---|---|---|---|---|
-| image rejection, lowest 1 to 3 MHz | 40 dB min | 45.63 dB | 45.52 dB | 45.65 dB | extracted core | irr |
-| image rejection at 2 MHz | 47 dB (stretch) | 48.90 dB | 48.77 dB | 48.95 dB | extracted core | irr |
-| image rejection at 2 MHz, worst of 10 mismatch samples | 34 dB min | 47.67 dB | | | extracted core | irr |
+| image rejection, lowest 1 to 3 MHz | 40 dB min | 45.63 dB | 45.52 dB | 45.64 dB | extracted core | irr |
+| image rejection at 2 MHz | 47 dB (stretch) | 48.86 dB | 48.78 dB | 48.98 dB | extracted core | irr |
+| image rejection at 2 MHz, worst of 10 mismatch samples | 34 dB min | 47.90 dB | | | extracted core | irr |
 | image rejection, lowest 1 to 3 MHz, worst of 10 samples | | 45.30 dB | | | extracted core | irr |
 | image rejection of the core alone, lowest 1 to 3 MHz, last notch trimmed to 2.77 MHz | 40 dB min | 45.45 dB | 45.49 dB | 45.42 dB | core alone | core |
 | passband gain, lowest and highest | -6 to 0 dB | -2.46, -1.55 dB | -1.81, -0.98 dB | -3.32, -2.29 dB | extracted core | irr |
 | passband ripple | 1.5 dB max | 0.91 dB | 0.84 dB | 1.02 dB | extracted core | irr |
-| supply rejection at 2.2 MHz, worst of 10 samples | 40 dB min | 65.2 dB | | | extracted core | psrr |
+| supply rejection at 2.2 MHz, worst of 10 samples | 40 dB min | 65.1 dB | | | extracted core | psrr |
 | input-referred noise, 1 to 3 MHz | 150 uVrms max | 63.4 uVrms | 56.2 uVrms | 73.5 uVrms | extracted core | noise |
 | loop phase margin, lowest over the codes at which it regulates | 55 deg min | 67.3 deg | 70.5 deg | 67.3 deg | extracted core | loop |
 | loop crossover, lowest and highest over those codes | 120 to 240 kHz | 191, 208 kHz | 192, 197 kHz | 158, 177 kHz | extracted core | loop |
@@ -40,7 +40,7 @@ The core (sasir_ppf) is drawn and extracted; every other block is a schematic. E
 | coarse-code steps away from the final code | 0 | 0 | 0 | 0 | extracted core | startup |
 | replica centre (A + M)/2 - S | 1 mV max | 0.15 mV | 0.08 mV | 0.94 mV | extracted core | startup |
 | f C_sc R_rep of the loop, clocked, core as its load | 0.989 to 1.011 | 0.9912 | 0.9941 | 0.9906 | extracted core | tune |
-| last pole placed by the loop, from 2.77 MHz | 1% max (0.5% goal) | +0.17% | +0.01% | +0.20% | extracted core | model |
+| last pole placed by the loop, from 2.77 MHz | 1% max (0.5% goal) | +0.17% | +0.01% | +0.19% | extracted core | model |
 | last pole placed by the loop at code 3 (ss and ff, 125 C, wcs, 1.08 V) and code 1 (ff, -40 C, bcs, 1.32 V) | 1% max | -0.43%, +0.48% | | | extracted core | pole_code3, pole_code1 |
 | code search's margin against cycling, four 1.08 V crossings, less 3 sigma of the window | 0 mV min | 38.4 mV | | | schematic | cycle |
 | op-amp output NMOS margin at 0.12 V out | 0 mV min | -10.9 mV (missed) | +16.4 mV | -54.4 mV (missed) | schematic | opamp |
@@ -49,8 +49,8 @@ The core (sasir_ppf) is drawn and extracted; every other block is a schematic. E
 | ss, 125 C, wcs, 1.08 V: code, settling | code 3, 50 us | 3, 17.8 us | | | loop alone | cross_slow |
 | ff, -40 C, bcs, 1.32 V: code, settling | code 1, 50 us | 1, 10.11 us | | | loop alone | cross_fast |
 | model against transistors, lowest rejection 1 to 3 MHz | 3 dB max | 0.17 dB | 0.13 dB | 0.24 dB | model, extracted core | model |
-| model, lowest rejection 1 to 3 MHz: nominal, worst of 2000 draws | 40 dB min | 45.83, 44.16 dB | 45.64, 43.46 dB | 45.89, 44.68 dB | model | model |
-| model, rejection at 2 MHz: mean, worst of 2000 draws | 34 dB min | 48.81, 47.89 dB | 48.64, 47.35 dB | 48.94, 48.37 dB | model | model |
+| model, lowest rejection 1 to 3 MHz: nominal, worst of 2000 draws | 40 dB min | 45.82, 44.16 dB | 45.64, 43.46 dB | 45.89, 44.68 dB | model | model |
+| model, rejection at 2 MHz: mean, worst of 2000 draws | 34 dB min | 48.81, 47.89 dB | 48.64, 47.35 dB | 48.95, 48.38 dB | model | model |
 | model, IM3 of two 100 mV tones | -50 dBc (stretch) | -35.4 dBc (missed) | -35.7 dBc (missed) | -38.7 dBc (missed) | model | model |
 | model, input-referred noise, 1 to 3 MHz | | 63.0 uVrms | 56.0 uVrms | 72.6 uVrms | model | model |
 | logic testbench failures, unknown outputs after reset | 0, 0 | 0, 0 | | | RTL | logic |
@@ -130,7 +130,7 @@ CI runs `.ci/run`, which checks the tools, runs `make test`, builds the layout a
 | doc/ | the datasheet (datasheet.md and its plots, made by `make datasheet`), the project's notes "Design review", "Design notes", "Bench times" and "Crossings and the loop alone", and the picture of the core (layout.png, made by `make picture`) |
 | signoff/ | the configurations of the whole IP (sasir.toml) and of the drawn core (sasir_core.toml), the copies of their limits, and the list of open items |
 
-The whole `.ci/run` at the commit named above took 39 min 20 s of wall time on 8 cores and 12,877 s (3.58 hours) of CPU time by /usr/bin/time; its benches' own logs add up to 12,762 s. Earlier runs of nearly the same benches took 8,163 to 9,428 s, and this run found every bench 25 to 85% dearer, the small-signal benches too, so most of the rise is the machine's. It is over the 3 hours that let CI land on a 2-core machine and over the 2 hours that the review of the drawn core asks for. The time of each bench is in "Bench times".
+The whole `.ci/run` at the commit named above took 37 min 57 s of wall time on 8 cores and 12,939 s (3.59 hours) of CPU time by /usr/bin/time; its benches' own logs add up to 12,830 s. Earlier runs of nearly the same benches took 8,163 to 9,428 s. In the last two runs every bench, the small-signal ones too, cost 25 to 85% more than before, and one irr run at tt_1v20_27 alone on the machine took 345 s against 171 s in an earlier session, so most of the rise is the machine's. It is over the 3 hours that let CI land on a 2-core machine and over the 2 hours that the review of the drawn core asks for. The time of each bench is in "Bench times".
 
 ## Status
 
