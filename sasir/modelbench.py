@@ -500,10 +500,7 @@ def lengthened(deck, length_us):
 def spreads(env, corner, temperature):
     """Every block simulation of the model at one corner; writes spreads.json in the run folder."""
     folder = env["dir"]
-    log = smallsignal.simulate(smallsignal.small_signal_deck(env, "\n".join(smallsignal.set_code(code)
-                                                                         for code in smallsignal.CODES)),
-                               folder, "search")
-    code = smallsignal.search(smallsignal.states(log))
+    code = smallsignal.search_code(env)
     settled = settle(env, code)
 
     mim, wiring = core_capacitors(Path(env["netlist"]).read_text())

@@ -60,8 +60,7 @@ def operating_point(tag):
     lines = ["let s_dc = v(xdut.s) - v(vss)", "let vtune_dc = v(xdut.vtune) - v(vss)",
              "let dn_margin = 1e3 * (v(xdut.xwindow.shifted) - v(xdut.s))",
              "let up_margin = 1e3 * (v(xdut.xwindow.refup) - v(xdut.vtune))"]
-    return lines + [f'echo "{tag}_{name} = $&{name}"'
-                                          for name in ("s_dc", "vtune_dc", "dn_margin", "up_margin")]
+    return lines + [f'echo "{tag}_{name} = $&{name}"' for name in ("s_dc", "vtune_dc", "dn_margin", "up_margin")]
 
 
 IMAGE_SEQUENCE = ["alter vqp acphase=90", "alter vqn acphase=-90"]
@@ -117,10 +116,7 @@ def placed(env, code, settled):
 
 def crossing_figures(env, corner, expected):
     """The code search, the clocked loop and the placed pole at one crossing."""
-    log = smallsignal.simulate(smallsignal.small_signal_deck(env, "\n".join(smallsignal.set_code(code)
-                                                                         for code in smallsignal.CODES)),
-                               env["dir"], "search")
-    code = smallsignal.search(smallsignal.states(log))
+    code = smallsignal.search_code(env)
     if code != expected:
         raise RuntimeError(f"the code search ends at code {code} at {corner}, not at code {expected}")
     settled = modelbench.settle(env, code, RUN_US)

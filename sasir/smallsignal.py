@@ -162,6 +162,12 @@ def search(states, first=FIRST_CODE):
         seen.add(code)
 
 
+def search_code(env):
+    """The code at which the search stops, from the operating point at every code, in a run named search."""
+    log = simulate(small_signal_deck(env, "\n".join(set_code(code) for code in CODES)), env["dir"], "search")
+    return search(states(log))
+
+
 def regulates(state):
     """The loop holds A on H with A1's output off both rails."""
     off_rails = RAIL_MV * 1e-3 < state["o1"] < state["supply"] - RAIL_MV * 1e-3
@@ -316,8 +322,7 @@ def noise_figures(folder):
 
 
 def noise(env):
-    log = simulate(small_signal_deck(env, "\n".join(set_code(code) for code in CODES)), env["dir"], "search")
-    code = search(states(log))
+    code = search_code(env)
     log = simulate(small_signal_deck(env, set_code(code) + "\n" + NOISE), env["dir"], "noise")
     figures = {"code": code, "vtune_v": states_at(log, code)["vtune"]}
     figures.update(noise_figures(env["dir"]))
