@@ -34,6 +34,20 @@ the machine.
 Whole sign-off
 --------------
 
+The last whole ``.ci/run``, on a fresh clone at the commit "One helper for
+the operating-point code search, called by the noise, model and pole
+benches" (the same circuits and benches as the run in the table below),
+printed the same figures and took 23 min 05 s of wall time and 8,690 s of CPU
+time by /usr/bin/time (user 8,605 s, system 85 s), 2.41 hours. Its benches'
+logs add up to 8,607 s: irr 3,076 s, startup 1,704 s, psrr 1,246 s,
+clockstop 389 s, tune 330 s, cross_slow and cross_fast 252 and 257 s, model
+242 s, core 182 s, pole_code3 161 s, clockphase 160 s, the planted faults
+169 s, pole_code1 88 s, lock 83 s, loop 82 s, cycle 72 s, flow 62 s, noise
+30 s and the rest 22 s. That is under the 3 hours that let CI land on a
+2-core machine, but over the 2 hours of W2. The same tree cost 12,939 s in
+the run below, an hour earlier, so the machine's speed moves a whole run by
+half; the table keeps that run's figures bench by bench.
+
 Measured in one ``.ci/run`` on a fresh clone of the repository with an empty
 HOME and a read-only copy of shared/ beside it, on the 8-core machine, at the
 commit "Windows open 1 us after each corner's 0.1% drift, the op-amp's output

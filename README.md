@@ -130,7 +130,7 @@ CI runs `.ci/run`, which checks the tools, runs `make test`, builds the layout a
 | doc/ | the datasheet (datasheet.md and its plots, made by `make datasheet`), the project's notes "Design review", "Design notes", "Bench times" and "Crossings and the loop alone", and the picture of the core (layout.png, made by `make picture`) |
 | signoff/ | the configurations of the whole IP (sasir.toml) and of the drawn core (sasir_core.toml), the copies of their limits, and the list of open items |
 
-The whole `.ci/run` at the commit named above took 37 min 57 s of wall time on 8 cores and 12,939 s (3.59 hours) of CPU time by /usr/bin/time; its benches' own logs add up to 12,830 s. Earlier runs of nearly the same benches took 8,163 to 9,428 s. In the last two runs every bench, the small-signal ones too, cost 25 to 85% more than before, and one irr run at tt_1v20_27 alone on the machine took 345 s against 171 s in an earlier session, so most of the rise is the machine's. It is over the 3 hours that let CI land on a 2-core machine and over the 2 hours that the review of the drawn core asks for. The time of each bench is in "Bench times".
+The whole `.ci/run` at the commit named above took 37 min 57 s of wall time on 8 cores and 12,939 s (3.59 hours) of CPU time by /usr/bin/time. A run an hour later at the next commit ("One helper for the operating-point code search, called by the noise, model and pole benches"), the same circuits and benches, printed the same figures in 23 min 05 s and 8,690 s (2.41 hours). Earlier runs of nearly the same benches took 8,163 to 9,428 s, so the machine's own speed moves a run by half. The last run is under the 3 hours that let CI land on a 2-core machine, and every run so far is over the 2 hours that the review of the drawn core asks for. The time of each bench is in "Bench times".
 
 ## Status
 
