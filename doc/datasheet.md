@@ -13,7 +13,7 @@ Each core resistor is an rppd string in parallel with triode NMOS fingers, so on
 | vdd, vss | supply | 1.08 to 1.32 V, shared with the digital baseband |
 | in_ip, in_in | analog in | I phases, 0 and 180 degrees, common mode 0.75 V, up to 100 mV peak each |
 | in_qp, in_qn | analog in | Q phases, 90 and 270 degrees; the wanted sideband has Q lagging I by 90 degrees |
-| out_p, out_n | analog out | differential output, into 1 pF on each side in the benches |
+| out_p, out_n | analog out | differential output, into 1 pF on each side in the benches; the passband gain is out_p - out_n over in_ip - in_in at the pins, for the wanted sideband |
 | clk_ref | digital in | 32 MHz reference clock |
 | en | digital in | high enables the IP; low resets the logic and powers down the bias |
 | ready | digital out | high once the coarse code has held for 768 reference cycles and the loop is in lock (A within a few mV of H for 32 cycles); low while en or the clock is missing |
