@@ -135,7 +135,7 @@ CI runs `.ci/run`, which checks the tools, runs `make test`, builds the layout a
 | doc/ | the datasheet (datasheet.md and its plots, made by `make datasheet`), the project's notes "Design review", "Design notes", "Bench times" and "Crossings and the loop alone", and the picture of the core (layout.png, made by `make picture`) |
 | signoff/ | the configurations of the whole IP (sasir.toml) and of the drawn core (sasir_core.toml), the copies of their limits, and the list of open items |
 
-The whole `.ci/run` at the commit named above took 29 min 49 s of wall time on 8 cores and 10,517 s (2.92 hours) of CPU time by /usr/bin/time (user 10,413 s, system 104 s), under the 3 CPU-hours that it must keep to on this machine. Earlier runs of nearly the same benches took 8,163 to 12,939 s, so the machine's own speed moves a run by half. The time of each bench is in "Bench times".
+The whole `.ci/run` at the commit named above took 29 min 49 s of wall time on 8 cores and 10,517 s (2.92 hours) of CPU time by /usr/bin/time (user 10,413 s, system 104 s), under the 3 CPU-hours that it must keep to on this machine. Earlier runs of nearly the same benches took 8,163 to 12,939 s, so the machine's own speed moves a run by half. A later run of the same benches, at the commit "Ports: the out_p, out_n row states the passband gain's input", was green but took 1 h 04 min 47 s and 24,258 s (6.74 hours) of CPU time, over the 3 hours, on a machine on which every bench cost 1.8 to 2.7 times as much. The time of each bench is in "Bench times".
 
 ## Status
 
