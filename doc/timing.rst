@@ -204,23 +204,23 @@ The same benches on a slower machine
 One ``.ci/run`` on a fresh clone with an empty HOME, at the commit "Ports:
 the out_p, out_n row states the passband gain's input", whose tree differs
 from that of the run above only in documents and in how four posts (loop,
-sumdc, cycle and the small-signal probe) read their runs, was green (sasir SIGNOFF OPEN with only
-opamp_low_output failing, sasir_core SIGNOFF PASS) but took 1 h 04 min 47 s
-of wall time and 24,258 s of CPU time by /usr/bin/time (user 24,093 s,
-system 165 s), 6.74 hours, over the 3 hours that the run must keep to.
-``signoff run signoff/sasir.toml`` took 3,700 s of wall time and
-``signoff run signoff/sasir_core.toml`` 156 s. Its benches' logs, read as
-above, add up to 24,092 s: irr 7,653 s, startup 4,534, psrr 4,085, model
-1,315, the planted faults 905, clockstop 895, tune 878, cross_fast 593,
-cross_slow 530, the core 435, pole_code3 407, loop 376, clockphase 355,
-noise 235, pole_code1 219, lock 213, cycle 163, flow 162, lag 63, sumdc 26,
-opamp 20, window 18, bias 7, logic 4 and replica 3 s. Every bench cost 1.8
-to 2.7 times what it cost above, the OpenROAD flow (162 against 67 s) as
-much as the ngspice benches, and one irr run at tt_1v20_27 by signoff sim on
-the idle machine after that run took 581.7 s against 233.8 s in the run
-above with seven others beside it. So the machine, not the tree, made the
-difference. No bench was shortened for it: the figures in the table above
-are those of the faster run.
+sumdc, cycle and the small-signal probe) read their runs, was green (sasir
+SIGNOFF OPEN with only opamp_low_output failing, sasir_core SIGNOFF PASS)
+but took 1 h 04 min 47 s of wall time and 24,258 s of CPU time by
+/usr/bin/time (user 24,093 s, system 165 s), 6.74 hours, over the 3 hours
+that the run must keep to. ``signoff run signoff/sasir.toml`` took 3,700 s
+of wall time and ``signoff run signoff/sasir_core.toml`` 156 s. Its benches'
+logs, read as above, add up to 24,092 s: irr 7,653 s, startup 4,534, psrr
+4,085, model 1,315, the planted faults 905, clockstop 895, tune 878,
+cross_fast 593, cross_slow 530, the core 435, pole_code3 407, loop 376,
+clockphase 355, noise 235, pole_code1 219, lock 213, cycle 163, flow 162,
+lag 63, sumdc 26, opamp 20, window 18, bias 7, logic 4 and replica 3 s.
+Every bench cost 1.8 to 2.7 times what it cost above, the OpenROAD flow (162
+against 67 s) as much as the ngspice benches, and one irr run at tt_1v20_27
+by signoff sim on the idle machine after that run took 581.7 s against 233.8
+s in the run above with seven others beside it. So the machine, not the
+tree, made the difference. No bench was shortened for it: the figures in the
+table above are those of the faster run.
 
 Earlier whole runs
 ------------------
